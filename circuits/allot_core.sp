@@ -1,0 +1,58 @@
+*----------------------------------------------------------------------
+* allot_core.sp  ALLOT analog top level
+*----------------------------------------------------------------------
+.include ref_line.sp
+.include ring_return.sp
+.include dtc_select.sp
+.include pfd.sp
+.include pfd_clear.sp
+.include charge_pump.sp
+.include integrator.sp
+.include bias.sp
+.include flash.sp
+
+*----------------------------------------------------------------------
+* Clock input buffer
+*----------------------------------------------------------------------
+.subckt allot_core_buffer IN OUT VDD VSS
+XMN1 MID IN  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
+XMP1 MID IN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMN2 OUT MID VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMP2 OUT MID VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+.ends allot_core_buffer
+
+*----------------------------------------------------------------------
+* Converter
+*----------------------------------------------------------------------
+.subckt allot_core CLKA CLKB IBIAS VREFP VREFN VCM CAL
++ CAL_SEL7 CAL_SEL6 CAL_SEL5 CAL_SEL4 CAL_SEL3 CAL_SEL2 CAL_SEL1 RING_EN
++ THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 RING_OUT VDD VSS
+
+* clock buffers; each line has its own, so both line inputs see equal drive
+XBLA CLKA CLKA_LINE VDD VSS allot_core_buffer
+XBLB CLKB CLKB_LINE VDD VSS allot_core_buffer
+XBCA CLKA CLKA_LOGIC VDD VSS allot_core_buffer
+XBCB CLKB CLKB_LOGIC VDD VSS allot_core_buffer
+
+* strobe, high while CLKA is low
+XMNS STROBE CLKA_LOGIC VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMPS STROBE CLKA_LOGIC VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+
+* lines
+XLINE CLKA_LINE RING SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 CAL CKA_D TAP VDD VSS delay_line
+XREF  CLKB_LINE CKB_D VDD VSS ref_line
+XRING TAP RING_EN RING RING_OUT VDD VSS ring_return
+XSEL  THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
++     CAL_SEL7 CAL_SEL6 CAL_SEL5 CAL_SEL4 CAL_SEL3 CAL_SEL2 CAL_SEL1
++     CAL CLKA_LOGIC CKA_D SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 VDD VSS dtc_select
+
+* detector and pump
+XCLR CLKA_LOGIC CLKB_LOGIC CAL CLR CALD VDD VSS pfd_clear
+XPFD CKA_D CKB_D CLR UP UPB DN DNB VDD VSS pfd
+XBIAS IBIAS IB_CP IB_OA VDD VSS bias
+XCP  UP UPB DN DNB SUMP SUMN VCM IB_CP VDD VSS charge_pump
+
+* loop filter and quantiser
+XINT SUMP SUMN OUTP OUTN CALD VCM IB_OA VDD VSS integrator
+XADC OUTP OUTN VREFP VREFN STROBE THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 VDD VSS flash
+.ends allot_core

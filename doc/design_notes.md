@@ -1,0 +1,114 @@
+<!-- ------------------------------------------------------------------
+  design_notes.md  design failures met, with cause and fix
+------------------------------------------------------------------- -->
+# ALLOT design notes
+
+Each note records a failure met while the first transistor circuit was built,
+its cause and the fix now in the circuit. Figures name the bench and corner
+that gave them. All are schematic figures.
+
+## 1. Delay line
+
+1.1 **Cell too sensitive to the corner.** A cell of 1u/2u inverters with a
+large MIM and a short rppd moved 0.63 to 0.67 times from typ to fast_cold,
+because the transistors set the delay. Wider inverters (2u/3u) driving a
+1.4 um MIM through a 5 um rppd let the poly RC dominate, and the step ratio is
+now 0.765 (ring_line, typ and fast_cold).
+
+1.2 **Rise and fall steps differed by 3 to 4.7%.** Inverters with Wp = 2 Wn
+switched at 0.617 V on slow RC edges, so a rising step and a falling step were
+not equal, and the ring (which averages both) disagreed with the line (rising
+edges only). Every inverter in the line now has Wp = 1.5 Wn, and the mismatch
+is 0.7% at typ and 0.4% at slow_hot.
+
+1.3 **Line latency.** With minimum restoring pairs each mux stage took about
+120 ps and D(0) was 1.15 ns. Larger restoring pairs bring D(0) to 0.98 ns at
+typ, still above the 0.4 ns that the first timing budget assumed. D(7) is
+1.93 ns at typ and 2.97 ns at slow_cold.
+
+1.4 **Reference fixed part 9.5 ps fast.** delay_line OUT also drives the
+quiet-line dummy cell of dtc_select, which ref_line OUT did not. A dummy
+delay_cell on ref_line OUT balances the loads.
+
+1.5 **Stage 4 of ref_line 2 ps short.** A minimum-size toggle output let the
+pass-gate kick move its select. A 2u/3u driver brings the match within 0.5 ps.
+The select drivers of dtc_select were raised to 2u/3u for the same reason.
+
+1.6 **Ring bench read garbage for a stopped ring.** `vector(8)` fills 0 to 7,
+not zeros, so a ring that never ran gave a period. The bench now starts from
+`0*vector(8)`, and a copy of ring_return with two inversions printed the
+failing figures tau_error_pct = 999 and ring_max_mhz = 99999.
+
+## 2. Integrator, op-amp and charge pump
+
+2.1 **First-stage loads at half their current.** The PMOS load was twice the
+CMFB diode where the tail needed four times, so CMFB saturated and the
+outputs sat at 0.99 V. The load-to-diode ratio is now 4, in unit devices.
+
+2.2 **Current ratios set by width.** Narrow-width effects and DIBL threw off
+ratios made by scaling W (a 16 um sink carried 172 uA instead of 80 uA, and
+the pump sinks were 25% high). Every ratio is now a count of identical unit
+devices.
+
+2.3 **CMFB pair starved its tail.** An error pair of W/L = 0.25 needed so much
+Vgs that the tail left saturation and the output common mode sat 96 mV high.
+The pair is now W/L = 1.
+
+2.4 **CMFB loop could not be measured where it was first broken.** Breaking at
+the load-control node left a positive common-mode loop closed through C_int
+and the tail, and the loop gain showed a right-half-plane pole. The CMFB loop
+is now broken in common mode at the op-amp outputs.
+
+2.5 **Gain of 47 dB.** NMOS gm/gds at Vds of 0.3 V is only 13 to 27 in this
+process. A cascoded output sink raised the gain to 56.5 dB at typ, still short
+of the 60 dB of the plan. The differential leak time constant is 8.2 us at
+slow_hot, above the 5 us needed (integrator_ac).
+
+2.6 **Phase margin of 40 to 48 degrees.** The non-dominant pole at about
+250 MHz sat too close to the crossing. A 183 fF Miller capacitor with a
+4.2 kohm nulling resistor and output PMOS of L = 0.35 um give 61 to 66 degrees
+with the real comparator load (integrator_ac, all four corners).
+
+2.7 **Comparator load underestimated.** The plan budgeted 80 fF of comparator
+input on each integrator output. Seven comparators present 120 fF while reset
+and 280 fF while evaluating, and integrator_ac now loads each output with
+280 fF. CMFB phase margin falls to 46 degrees at fast_cold.
+
+2.8 **Charge pump current spread.** I_CP is 43.8 uA at typ, 33.7 uA at
+slow_cold and 53.9 uA at fast_cold (charge_pump), wider than the bias
+tolerance alone, because the mirror chain's Vds mismatch follows the process.
+The loop gain per tau spreads accordingly.
+
+## 3. Comparator, ladder and PFD
+
+3.1 **Comparator hysteresis of 10 to 20 mV.** The SR-latch gates sat on the
+latch nodes and loaded them by their held state. Inverters now buffer the
+latch nodes, and hysteresis is 0.05 mV (comparator_offset, typ).
+
+3.2 **Decision time of 940 ps at slow_cold.** Input devices of 12/0.25 um,
+a 10 um tail and 3/2 um latch devices give 650 ps for 1 mV.
+
+3.3 **Kickback offset of -63 mV on the top comparator.** Gate kickback grows
+with gate drive, so unequal source impedances at the input and at the ladder
+tap turn it into offset. The ladder's mirrored taps now share one net and each
+tap has 216 fF of MIM. Comparators 1 to 3 and 5 to 7 still show kickback
+offsets of tens of millivolts against a low-impedance source. Inside the loop
+these act as quantiser threshold errors, which the sigma-delta loop shapes.
+
+3.4 **PFD reset pulse of 481 ps.** A long-channel delay pair sat in the reset
+path and was removed. Taking the reset from the flip-flop nodes then cut the
+later pulse short by 20 ps, so the reset is taken from the buffered outputs.
+
+3.5 **Start case never set DN.** The CAL flip-flop left power-up holding CAL,
+so CLR stayed on through the first cycle. The pfd bench gives that flip-flop
+one cycle before the DN-set cycle.
+
+## 4. Whole converter
+
+4.1 **Simulation time.** Ten cycles of the first allot_core (712 MOS) after a
+supply ramp and the release of CAL, 140 ns simulated, took 95 to 100 s at typ
+and 82 s at slow_cold with gear and reltol = 1e-3 (loop bench with
+cycles = 10, three skews in parallel on 8 cores). About 86% of the time is
+device evaluation, at 6.5 ms per Newton iteration. The trapezoidal method
+with abstol = 1e-10 and vntol = 1e-5 needs about 30% fewer iterations, and
+the whole-circuit decks use it.
