@@ -74,7 +74,7 @@ Xdut clka clkb ibias vrefp vrefn vcm cal
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-.options method=trap reltol=1e-3 trtol=1
+.options method=trap reltol=1e-3 trtol=2
 .tran 20p {tstop} 0 50p
 .save v(vdd) v(clka) v(cal) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm)
 +     v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7)

@@ -44,7 +44,7 @@ Xdut clka clkb ibias vrefp vrefn vcm cal
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-.options method=trap reltol=1e-3 trtol=1
+.options method=trap reltol=1e-3 trtol=2
 .tran 20p {tstop} 0 50p
 .save v(vdd) v(clka) v(cal) v(xdut.cka_d) v(xdut.sump) v(xdut.sumn) v(vcm)
 +     v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)

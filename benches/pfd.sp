@@ -1,6 +1,6 @@
-PFD reset pulse, recovery and early-CLKB cases
+PFD reset pulse, gain, recovery and early-CLKB cases
 *----------------------------------------------------------------------
-* pfd.sp  PFD with its clear logic, three clock cases
+* pfd.sp  PFD with its clear logic, four clock cases
 *----------------------------------------------------------------------
 .include ../circuits/pfd.sp
 .include ../circuits/pfd_clear.sp
@@ -33,6 +33,25 @@ Cupbn  upbn   0      10f
 Cdnn   dnn    0      10f
 Cdnbn  dnbn   0      10f
 Ccaldn caldn  0      10f
+
+*----------------------------------------------------------------------
+* Case m, mirror of case n: CKB leads CKA by 100 ps
+*----------------------------------------------------------------------
+Vckam  ckam_s  0     pulse(0 {vdd} 1.9n 50p 50p 4.95n 10n)
+Vckbm  ckbm_s  0     pulse(0 {vdd} 1.8n 50p 50p 4.95n 10n)
+Rckam  ckam_s  ckam  50
+Rckbm  ckbm_s  ckbm  50
+Xclrm  clkan clkbn caln clrm caldm vdd 0 pfd_clear
+Xpfdm  ckam ckbm clrm upm upbm dnm dnbm vdd 0 pfd
+Cupm   upm    0      10f
+Cupbm  upbm   0      10f
+Cdnm   dnm    0      10f
+Cdnbm  dnbm   0      10f
+Ccaldm caldm  0      10f
+
+* The operating point fails at slow_cold on the CAL latches of cases n
+* and m unless they are given a starting guess.
+.nodeset v(xclrn.caldn)=0 v(xclrm.caldn)=0
 
 *----------------------------------------------------------------------
 * Case s, start with DN set
@@ -77,7 +96,7 @@ Cdnbe  dnbe   0      10f
 Ccalde calde  0      10f
 
 .control
-save v(vdd) v(upn) v(upbn) v(dnn) v(caldn) v(ups) v(dns) v(upe) v(dne)
+save v(vdd) v(upn) v(upbn) v(dnn) v(dnbn) v(caldn) v(upm) v(dnm) v(ups) v(dns) v(upe) v(dne)
 tran 5p 51n
 let vh = v(vdd)[0]/2
 
@@ -92,10 +111,41 @@ let hdne  = v(dne) gt vh
 
 * normal case: reset pulse in the last cycle, CALD release
 meas tran ovl integ hboth from=40.5n to=50.5n
-meas tran upnorm integ hupn from=40.5n to=50.5n
-meas tran dnnorm integ hdnn from=40.5n to=50.5n
 let reset_ps = ovl*1e12
-let gain_ps = (upnorm - dnnorm)*1e12
+
+* normal and mirror cases: widths from half-supply crossings
+* Crossing times are interpolated, while integ of a thresholded trace
+* is only good to half a time step per edge.
+meas tran tupr  when v(upn)=vh  rise=1 from=40.5n
+meas tran tupf  when v(upn)=vh  fall=1 from=40.5n
+meas tran tupbf when v(upbn)=vh fall=1 from=40.5n
+meas tran tupbr when v(upbn)=vh rise=1 from=40.5n
+meas tran tdnr  when v(dnn)=vh  rise=1 from=40.5n
+meas tran tdnf  when v(dnn)=vh  fall=1 from=40.5n
+meas tran tdnbf when v(dnbn)=vh fall=1 from=40.5n
+meas tran tdnbr when v(dnbn)=vh rise=1 from=40.5n
+meas tran tupmr when v(upm)=vh  rise=1 from=40.5n
+meas tran tupmf when v(upm)=vh  fall=1 from=40.5n
+meas tran tdnmr when v(dnm)=vh  rise=1 from=40.5n
+meas tran tdnmf when v(dnm)=vh  fall=1 from=40.5n
+let lead_ps   = ((tupf - tupr) - (tdnf - tdnr))*1e12
+let trail_ps  = ((tupmf - tupmr) - (tdnmf - tdnmr))*1e12
+let offset_ps = (lead_ps + trail_ps)/2
+let gain      = (lead_ps - trail_ps)/200
+
+* output against complement, worst of the four edges
+let skew_upb_ps = abs(tupbf - tupr)
+if abs(tupbr - tupf) > skew_upb_ps
+  let skew_upb_ps = abs(tupbr - tupf)
+end
+if abs(tdnbf - tdnr) > skew_upb_ps
+  let skew_upb_ps = abs(tdnbf - tdnr)
+end
+if abs(tdnbr - tdnf) > skew_upb_ps
+  let skew_upb_ps = abs(tdnbr - tdnf)
+end
+let skew_upb_ps = skew_upb_ps*1e12
+
 let tcald = -1
 meas tran tcald when v(caldn)=vh fall=1
 let cald_ns = tcald*1e9
@@ -154,7 +204,10 @@ let up_ns_early = uemax*1e9
 let dn_ns_early = demin*1e9
 
 echo "reset_ps = $&reset_ps"
-echo "up_minus_dn_ps = $&gain_ps"
+echo "up_minus_dn_ps = $&lead_ps"
+echo "offset_ps = $&offset_ps"
+echo "gain = $&gain"
+echo "skew_upb_ps = $&skew_upb_ps"
 echo "cald_release_ns = $&cald_ns"
 echo "dn_first_ns = $&dn_first_ns"
 * The start case proves nothing unless DN really ran long in cycle 2.
