@@ -95,13 +95,40 @@ tap has 216 fF of MIM. Comparators 1 to 3 and 5 to 7 still show kickback
 offsets of tens of millivolts against a low-impedance source. Inside the loop
 these act as quantiser threshold errors, which the sigma-delta loop shapes.
 
-3.4 **PFD reset pulse of 481 ps.** A long-channel delay pair sat in the reset
-path and was removed. Taking the reset from the flip-flop nodes then cut the
-later pulse short by 20 ps, so the reset is taken from the buffered outputs.
+3.4 **PFD reset pulse of 481 ps, then 364 ps at the slow corners.** Gate
+delays in the reset loop spread about 2.3 to 1 from fast_cold to the slow
+corners, wider than the 130 to 300 ps window allows. Part of the reset delay
+now comes from an rppd and MIM, whose corners move little, sensed by a small
+first inverter that drives the clear transistors directly. The pulse is 152
+to 276 ps over the corners (pfd).
 
-3.5 **Start case never set DN.** The CAL flip-flop left power-up holding CAL,
+3.5 **PFD too large for the whole-converter run.** The first PFD had 70 MOS
+and its clear logic 34. The flip-flops were rebuilt as an arming stage, a set
+stage with a weak keeper and an output stage (16 MOS each), and the clear
+logic as 20 MOS.
+
+3.6 **Set path slowed by its own arming node.** In the rebuilt flip-flop the
+rising SET node pushed the floating arming node up by about 0.35 V through
+the stack, and CK to SET took 300 ps. The arming transistor was moved to the
+supply end of the stack.
+
+3.7 **UP-minus-DN gain of 1.05 to 1.085.** The AND gate's NMOS stack had a
+top and a bottom input, and its falling output kicked the later SET node
+through the gate overlap. Two stacks in opposite order, each SET reaching
+the gate through its own rppd, bring the gain to 0.99 to 1.01 (pfd, row
+pfd_gain).
+
+3.8 **UP-minus-DN read from thresholded traces.** Integrating a thresholded
+trace is good to half a time step per edge, and read the gain of one circuit
+as 0.975 to 1.069. The bench now takes interpolated half-supply crossings.
+
+3.9 **Start case never set DN.** The CAL flip-flop left power-up holding CAL,
 so CLR stayed on through the first cycle. The pfd bench gives that flip-flop
 one cycle before the DN-set cycle.
+
+3.10 **Operating point failed at slow_cold** on the CAL latch node of a
+second pfd_clear ("timestep too small"). A `.nodeset` on that node in the
+bench fixes it.
 
 ## 4. Whole converter
 
@@ -109,6 +136,33 @@ one cycle before the DN-set cycle.
 supply ramp and the release of CAL, 140 ns simulated, took 95 to 100 s at typ
 and 82 s at slow_cold with gear and reltol = 1e-3 (loop bench with
 cycles = 10, three skews in parallel on 8 cores). About 86% of the time is
-device evaluation, at 6.5 ms per Newton iteration. The trapezoidal method
-with abstol = 1e-10 and vntol = 1e-5 needs about 30% fewer iterations, and
-the whole-circuit decks use it.
+device evaluation, at 6.5 ms per Newton iteration.
+
+4.2 **Ring periods 5% long in the whole converter.** The calibration rings
+ran 2502 ps (k = 0, typ) inside allot_core against 2371 ps in ring_line,
+with cycle-to-cycle scatter of 15 ps. The cause was the time-step control,
+not the circuit: at reltol = 1e-3 with the default trtol of 7 the steps
+through the ring's edges are too long, while the small ring_line deck hid it.
+With trtol = 1 the period is 2381 ps and with trtol = 2 it is 2398 ps, against
+2387 ps at reltol = 1e-4 (a 40 ns ring deck of allot_core at typ). The
+whole-circuit decks use the trapezoidal method with reltol = 1e-3 and
+trtol = 2.
+
+4.3 **Whole runs longer than planned.** With trtol = 2 a loop run (1160 ns
+simulated, 16 + 96 measured cycles) takes about 17 minutes at typ with five
+runs in parallel on 8 cores, against the 9 minutes planned. The time-outs of
+the loop and accuracy benches were raised to 40 and 45 minutes. Fewer
+devices are the way back towards the plan: the PFD went from 104 MOS with its
+clear logic to 62, and dtc_select (112 MOS) and the flash (165 MOS) are next.
+
+4.4 **Operating points by transient fallback.** signoff notes that the
+operating points of the ring_line and pfd benches converged only through
+ngspice's transient fallback, so a latch may start unsettled. Both benches
+run a settling cycle before any figure is taken, and their figures agree at
+every corner, but the cause has not been traced yet.
+
+4.5 **Summing-node common mode at slow_cold.** At -300 ps and slow_cold the
+summing nodes sit 31.2 mV below VCM on average, over the 30 mV of the
+summing_cm row, and swing -0.3 to +0.2 V while the pump pulses. The row is
+open in the pending list until the source of the common-mode current is
+found.
