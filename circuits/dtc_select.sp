@@ -27,8 +27,12 @@ XMPF1 X      XB   PF   VDD sg13_lv_pmos w=0.15u l=0.3u  ng=1 m=1 ad=0.051p as=0.
 XMPF2 PF     EN   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * select driver, one stage's select inverter and two TG gates
+* Sized 2u/3u because a weaker driver lets the pass-gate kick move SEL and
+* shortens that stage's step by about 2 ps.
 XMN2  SEL    XB   VSS  VSS sg13_lv_nmos w=2.0u  l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 XMP2  SEL    XB   VDD  VDD sg13_lv_pmos w=3.0u  l=0.13u ng=1 m=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
+
+* wire estimate
 CwSEL SEL    VSS  2f
 .ends dtc_select_bit
 
@@ -59,6 +63,8 @@ XMNE1 ENB    EN0  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.170p as=0.
 XMPE1 ENB    EN0  VDD  VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 XMNE2 EN     ENB  VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
 XMPE2 EN     ENB  VDD  VDD sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+
+* wire estimates
 CwEN  EN     VSS  3f
 CwENB ENB    VSS  3f
 

@@ -166,3 +166,23 @@ summing nodes sit 31.2 mV below VCM on average, over the 30 mV of the
 summing_cm row, and swing -0.3 to +0.2 V while the pump pulses. The row is
 open in the pending list until the source of the common-mode current is
 found.
+
+## 5. Departures from the plan
+
+5.1 **No SELB from dtc_select.** The plan gave dtc_select a SELB[7:1]
+output. Each delay_line stage makes its own select complement with a local
+inverter, drawn with the stage, so dtc_select drives SEL[7:1] only and
+delay_line keeps the ports of the plan.
+
+5.2 **Clock input buffers.** allot_core buffers each clock twice: one
+buffer drives only the line input, the other the logic (pfd_clear, the
+quiet-line latch and the comparator strobe). Both lines then see equal drive
+whatever the logic loads are.
+
+5.3 **Line latency over the timing budget.** The cycle budget of the plan
+assumed 1.3 ns through the lines at typ and 2.2 ns at the slow corners. D(7)
+is 1.93 ns at typ and 2.97 ns at slow_cold, so the PFD pulses end by about
+3.5 ns at slow_cold, and the falling edge leaves the line by about 8.2 ns,
+which still opens the quiet-line latch before the next rising edge. The loop
+rows hold at every corner with this timing (loop), but the margin to the
+strobe at 5 ns is smaller than planned.
