@@ -11,7 +11,7 @@ counted from the first rising edge of CLKA after CAL falls.
 import numpy as np
 
 from allot import calibration
-from allot.waves import crossings, high_windows, level_at
+from allot.waves import crossings, high_windows, level_at, time_mean
 
 SETTLING_CYCLES = 16
 MEASURED_CYCLES = 96
@@ -98,16 +98,11 @@ def source_power(record, sources, start, end):
     power in is counted by magnitude, because a reference that sinks current
     still burns it in its driver.
     """
-    window = (record.time >= start) & (record.time <= end)
-    if np.count_nonzero(window) < 2:
-        raise ValueError("power window holds fewer than two points")
-    time = record.time[window]
     total = 0.0
     powers = {}
     for name, node in sources.items():
-        delivered = -record[f"i({name})"][window] * record[node][window]
-        mean = np.trapezoid(delivered, time) / (time[-1] - time[0])
-        powers[name] = abs(float(mean))
+        delivered = -record[f"i({name})"] * record[node]
+        powers[name] = abs(time_mean(record.time, delivered, start, end))
         total += powers[name]
     return total, powers
 

@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from allot import converter
-from allot.waves import read_wrdata
+from allot.waves import read_wrdata, time_mean
 
 SKEW_ACCURACY = 200e-12
 POWER_SOURCES = {"vvdd": "v(vdd)", "vrefp": "v(vrefp)", "vrefn": "v(vrefn)", "vvcm": "v(vcm)"}
@@ -27,15 +27,15 @@ def loop_figures(record):
     code = converter.mean_code(record, edges)
     extra, missing = converter.edge_count_errors(record, edges)
     period = float(np.median(np.diff(edges)))
-    last = (record.time >= edges[-1]) & (record.time <= edges[-1] + period)
-    common = (record["v(xdut.sump)"][last] + record["v(xdut.sumn)"][last]) / 2 - record["v(vcm)"][last]
+    common = (record["v(xdut.sump)"] + record["v(xdut.sumn)"]) / 2 - record["v(vcm)"]
+    common = time_mean(record.time, common, edges[-1], edges[-1] + period)
     return {
         "mean_code": code,
         "code_offset": code - 3.5,
         "abs_code_offset": abs(code - 3.5),
         "extra_edges": extra,
         "missing_edges": missing,
-        "sum_cm_abs_mv": abs(float(common.mean())) * 1e3,
+        "sum_cm_abs_mv": abs(common) * 1e3,
     }
 
 

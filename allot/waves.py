@@ -68,6 +68,15 @@ def level_at(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def time_mean(time, values, start, end):
+    """Mean of values over [start, end], weighted by time, as steps are uneven."""
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"window {start:.4e} to {end:.4e} s holds fewer than two points")
+    span = time[window][-1] - time[window][0]
+    return float(np.trapezoid(values[window], time[window]) / span)
+
+
 def high_windows(time, values, level):
     """(start, end) pairs of the intervals in which values stay above level."""
     starts = list(crossings(time, values, level, rising=True))

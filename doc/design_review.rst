@@ -126,8 +126,7 @@ state of each.
      - 100 kohm rppd from each summing node to VCM; op-amp gain keeps the
        differential leak above 5 us.
      - ``loop`` prints sum_cm_abs_mv at every corner and skew (row
-       summing_cm, still open at slow_cold and -300 ps with 31.2 mV against
-       30 mV); ``integrator_ac`` prints leak_us.
+       summing_cm); ``integrator_ac`` prints leak_us.
    * - S3
      - Powering up with CAL high ties the op-amp inputs to its outputs at
        0 V, and the op-amp can latch at a rail.

@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from allot.waves import crossings, high_windows, read_wrdata
+from allot.waves import crossings, high_windows, read_wrdata, time_mean
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -49,3 +49,24 @@ def test_bad_records_fail(name):
 def test_missing_record_fails():
     with pytest.raises(OSError):
         read_wrdata(os.path.join(CASES, "no_such_record.txt"))
+
+
+def test_time_mean_weights_uneven_steps():
+    # dense sampling of a short -0.3 V spike must not outweigh the long quiet part at 0 V
+    time = np.concatenate([np.linspace(0, 1e-10, 101), [5e-9, 10e-9]])
+    values = np.concatenate([np.full(101, -0.3), [0.0, 0.0]])
+    mean = time_mean(time, values, 0, 10e-9)
+    # -0.3 V for 0.1 ns, a ramp to 0 V until 5 ns, then 0 V: (-3e-11 - 7.35e-10) / 10 ns
+    assert mean == pytest.approx(-0.0765, rel=1e-6)
+    assert values.mean() == pytest.approx(-0.294, abs=1e-3)
+
+
+def test_time_mean_of_a_ramp_is_its_midpoint():
+    time = np.array([0.0, 1.0, 1.5, 4.0])
+    assert time_mean(time, 2 * time, 0.0, 4.0) == pytest.approx(4.0)
+    assert time_mean(time, -2 * time, 0.0, 4.0) == pytest.approx(-4.0)
+
+
+def test_time_mean_of_an_empty_window_fails():
+    with pytest.raises(ValueError):
+        time_mean(np.arange(4.0), np.arange(4.0), 1.2, 1.8)

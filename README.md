@@ -32,7 +32,9 @@ and the flash quantises it into the next code.
 ## 2. Results
 
 The figures below come from one `signoff run signoff/allot.toml` at commit
-d983182, on the schematic (no layout is extracted yet), with the four corners
+d983182, on the schematic (no layout is extracted yet). The summing_cm
+figures were read again from that run's loop records after the fix in
+design note 4.5. The run covers the four corners
 of the locked limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
 slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -20 C). The
 specification's rows come first.
@@ -60,7 +62,7 @@ The project's own rows hold the review findings.
 | Row | Limit | typ | Worst corner | Status |
 |---|---|---|---|---|
 | extra_edges, on the delayed CLKA | 0 | 0 | 0 | met |
-| summing_cm, summing nodes against VCM | <= 30 mV | 25.3 | 31.2 (slow_cold, -300 ps) | open |
+| summing_cm, summing nodes against VCM | <= 30 mV | 26.1 | 27.1 (slow_cold, -300 ps) | met |
 | saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | met |
 | pfd_recovery, start with DN set | <= 1 cycle | 0 | 0 | met |
 | pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | met |

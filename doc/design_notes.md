@@ -161,11 +161,15 @@ ngspice's transient fallback, so a latch may start unsettled. Both benches
 run a settling cycle before any figure is taken, and their figures agree at
 every corner, but the cause has not been traced yet.
 
-4.5 **Summing-node common mode at slow_cold.** At -300 ps and slow_cold the
-summing nodes sit 31.2 mV below VCM on average, over the 30 mV of the
-summing_cm row, and swing -0.3 to +0.2 V while the pump pulses. The row is
-open in the pending list until the source of the common-mode current is
-found.
+4.5 **Summing-node common mode read from uneven samples.** The loop bench
+first averaged the summing-node common mode over the simulator's time points,
+which crowd into the pump pulses, where the nodes swing -0.3 to +0.2 V. That
+read 31.2 mV at slow_cold and -300 ps, against 27.1 mV for the time-weighted
+mean of the same record. Every mean over a window is now weighted by time
+(allot.waves.time_mean), with a test on an uneven grid. Note that between the
+strobe and the next rising edge the nodes sit 49 to 73 mV below VCM and
+recover slowly through their 100 kohm paths, which the row (a whole-cycle
+mean) does not show.
 
 ## 5. Departures from the plan
 
