@@ -49,6 +49,11 @@ def conversion_edges(record, settling=SETTLING_CYCLES, cycles=MEASURED_CYCLES):
     return edges[settling:settling + cycles]
 
 
+def cycle_period(edges):
+    """CLKA period (s), from the measured edges."""
+    return float(np.median(np.diff(edges)))
+
+
 def sampled_bits(record, edges):
     """THERM[7:1] as 0/1, one row a cycle, column k-1 for THERM_k."""
     half = supply(record) / 2
@@ -62,7 +67,7 @@ def mean_code(record, edges):
 def edge_count_errors(record, edges):
     """(extra, missing) rising edges of the delayed CLKA against the cycles measured."""
     half = supply(record) / 2
-    period = float(np.median(np.diff(edges)))
+    period = cycle_period(edges)
     line_edges = crossings(record.time, record[LINE_OUT], half, rising=True)
     seen = np.count_nonzero((line_edges >= edges[0]) & (line_edges < edges[-1] + period))
     return max(0, seen - len(edges)), max(0, len(edges) - seen)

@@ -13,8 +13,6 @@ as 'name = value' lines, and any fault in the record exits non-zero.
 import os
 import sys
 
-import numpy as np
-
 from allot import converter
 from allot.waves import read_wrdata, time_mean
 
@@ -26,7 +24,7 @@ def loop_figures(record):
     edges = converter.conversion_edges(record)
     code = converter.mean_code(record, edges)
     extra, missing = converter.edge_count_errors(record, edges)
-    period = float(np.median(np.diff(edges)))
+    period = converter.cycle_period(edges)
     common = (record["v(xdut.sump)"] + record["v(xdut.sumn)"]) / 2 - record["v(vcm)"]
     common = time_mean(record.time, common, edges[-1], edges[-1] + period)
     return {
@@ -42,7 +40,7 @@ def loop_figures(record):
 def accuracy_figures(record):
     edges = converter.conversion_edges(record)
     skew, delays = converter.calibrated_skew(record, edges)
-    period = float(np.median(np.diff(edges)))
+    period = converter.cycle_period(edges)
     power, _ = converter.source_power(record, POWER_SOURCES, edges[0], edges[-1] + period)
     figures = {
         "mean_code": converter.mean_code(record, edges),

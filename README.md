@@ -72,7 +72,7 @@ The project's own rows hold the review findings.
 
 The unit delay is 136 ps at typ, 104 ps at fast_cold and 186 to 200 ps at the
 slow corners (ring_line). At typ the calibrated reading at +200 ps is
-210.4 ps, with ring-measured cell delays of 135.7 to 136.7 ps (accuracy). The
+210.4 ps, with ring-measured cell delays of 135.6 to 137.3 ps (accuracy). The
 integrator op-amp has 50 to 60 dB of gain and a differential leak time
 constant of 8.2 to 16.9 us (integrator_ac). Each loop run takes about
 17 minutes of simulation, and the whole `signoff run` took 38 minutes on
