@@ -20,7 +20,7 @@ signoff:
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
 	done
 
 # converter at the typical corner: calibration, then conversion at +200 ps

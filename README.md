@@ -32,9 +32,8 @@ and the flash quantises it into the next code.
 ## 2. Results
 
 The figures below come from one `signoff run signoff/allot.toml` at commit
-d983182, on the schematic (no layout is extracted yet). The summing_cm
-figures were read again from that run's loop records after the fix in
-design note 4.5. The run covers the four corners
+0dd8262, run by `.ci/run` in a clean clone, on the schematic (no layout is
+extracted yet). The run covers the four corners
 of the locked limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
 slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -20 C). The
 specification's rows come first.
@@ -75,7 +74,7 @@ slow corners (ring_line). At typ the calibrated reading at +200 ps is
 210.4 ps, with ring-measured cell delays of 135.6 to 137.3 ps (accuracy). The
 integrator op-amp has 50 to 60 dB of gain and a differential leak time
 constant of 8.2 to 16.9 us (integrator_ac). Each loop run takes about
-17 minutes of simulation, and the whole `signoff run` took 38 minutes on
+17 minutes of simulation, and the whole `signoff run` took 45 minutes on
 8 cores. Open rows and parts not built stand in `signoff/pending`.
 
 ## 3. Use
