@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typ
 
-.PHONY: test unit signoff skew bench clean
+.PHONY: test unit signoff skew bench sweep clean gds plot
 
 # the test command of the project: unit tests, then every sign-off configuration
 test: unit signoff
@@ -15,7 +15,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff ends OPEN while pending rows fail and exits non-zero on FAIL
-signoff:
+signoff: gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
@@ -27,9 +27,35 @@ signoff:
 skew:
 	signoff sim signoff/allot.toml accuracy --corner typ
 
+# calibrated error across +-0.9 of full scale, outside CI; make -j3 sweep
+# runs the three corners side by side, each in its own folder
+SWEEP_typ       := -400e-12,-300e-12,-200e-12,-100e-12,0,100e-12,200e-12,300e-12,400e-12
+SWEEP_slow_cold := -600e-12,-300e-12,0,300e-12,600e-12
+SWEEP_fast_cold := -300e-12,-150e-12,0,150e-12,300e-12
+
+sweep: sweep-typ sweep-slow_cold sweep-fast_cold
+
+sweep-%:
+	@mkdir -p build/sweep
+	signoff sim signoff/allot.toml accuracy --corner $* --at skew=$(SWEEP_$*) --out build/sweep/$* \
+	    > build/sweep/accuracy-$*.log
+
 # one bench at one corner, e.g. make bench BENCH=ring_line CORNER=slow_cold
 bench:
 	signoff sim signoff/allot.toml $(BENCH) --corner $(CORNER)
+
+# drawn delay line and its picture
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: build/gds/delay_line.gds
+
+build/gds/delay_line.gds: layout/delay_line.py
+	$(KLAYOUT) -r layout/delay_line.py
+
+plot: doc/delay_line_layout.png
+
+doc/delay_line_layout.png: build/gds/delay_line.gds layout/plot_layout.py
+	$(KLAYOUT) -r layout/plot_layout.py
 
 clean:
 	rm -rf build

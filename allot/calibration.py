@@ -8,7 +8,12 @@ alone inserted (k = 0: none).  Each cell's delay is
 
     tau_k = (T_gate / 2) * (1 / M_k - 1 / M_0)
 
-and a record of N cycles, with cell k inserted in n_k of them, gives
+A record of N cycles, with cell k inserted in n_k of them, reads against the
+zero step (n0_k of N_0 cycles with both lines on CLKA)
+
+    skew = sum_k (n_k / N - n0_k / N_0) tau_k
+
+and, without the zero step, against half the line
 
     skew = sum_k n_k tau_k / N - 1/2 sum_k tau_k
 """
@@ -42,12 +47,26 @@ def cell_delays(counts, t_gate=T_GATE):
     return delays
 
 
-def calibrated_skew(inserted, cycles, delays):
-    """Skew (s) from the insertion counts n_1 .. n_7 over a record of N cycles."""
+def check_counts(inserted, cycles, delays, window="record"):
+    """Refuse insertion counts that cannot come from an even window of cycles."""
     if len(inserted) != CELLS or len(delays) != CELLS:
-        raise ValueError("need seven insertion counts and seven cell delays")
+        raise ValueError(f"{window}: need seven insertion counts and seven cell delays")
     if cycles <= 0 or cycles % 2:
-        raise ValueError(f"record length {cycles} must be a positive even count")
+        raise ValueError(f"{window}: length {cycles} must be a positive even count")
     if any(n < 0 or n > cycles for n in inserted):
-        raise ValueError(f"insertion counts {inserted} do not fit {cycles} cycles")
+        raise ValueError(f"{window}: insertion counts {inserted} do not fit {cycles} cycles")
+
+
+def calibrated_skew(inserted, cycles, delays):
+    """Skew (s) from the insertion counts n_1 .. n_7 over a record of N cycles, without the zero step."""
+    check_counts(inserted, cycles, delays)
     return sum(n * tau for n, tau in zip(inserted, delays)) / cycles - sum(delays) / 2
+
+
+def zeroed_skew(inserted, cycles, zero_inserted, zero_cycles, delays):
+    """Skew (s) referred to the zero step, which counted n0_1 .. n0_7 over N_0 cycles."""
+    if zero_inserted is None or len(zero_inserted) == 0 or not zero_cycles:
+        raise ValueError("no zero-step record: the zero step needs its counts and N_0")
+    check_counts(inserted, cycles, delays)
+    check_counts(zero_inserted, zero_cycles, delays, window="zero step")
+    return sum((n / cycles - n0 / zero_cycles) * tau for n, n0, tau in zip(inserted, zero_inserted, delays))

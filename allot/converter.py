@@ -4,24 +4,32 @@
 """Measures taken on an allot_core transient record.
 
 Codes are read as the control logic reads them: THERM[7:1] sampled on the
-rising edge of CLKA.  The record starts in calibration, and conversion is
-counted from the first rising edge of CLKA after CAL falls.
+rising edge of CLKA.  The record starts in calibration.  Where it holds ZERO,
+the zero step is counted from the first rising edge of CLKA after CAL falls
+with ZERO high, and conversion from the first one after ZERO falls.  Without
+ZERO, conversion is counted from the first rising edge after CAL falls.
 """
 
 import numpy as np
 
 from allot import calibration
-from allot.waves import crossings, high_windows, level_at, time_mean
+from allot.waves import crossings, high_windows, level_at, peak_magnitude, time_mean
 
 SETTLING_CYCLES = 16
 MEASURED_CYCLES = 96
 RING_SKIP = 2
+FLASH_BAND = 20e-3
 
 CLKA = "v(clka)"
 CAL = "v(cal)"
+ZERO = "v(zero)"
 RING_EN = "v(ring_en)"
 RING_OUT = "v(ring_out)"
 LINE_OUT = "v(xdut.cka_d)"
+OUTP = "v(xdut.outp)"
+OUTN = "v(xdut.outn)"
+VREFP = "v(vrefp)"
+VREFN = "v(vrefn)"
 THERM = [f"v(therm{k})" for k in range(1, 8)]
 CAL_SEL = [f"v(cal_sel{k})" for k in range(1, 8)]
 
@@ -34,19 +42,51 @@ def supply(record):
     return vdd
 
 
-def conversion_edges(record, settling=SETTLING_CYCLES, cycles=MEASURED_CYCLES):
-    """Rising CLKA edges of the measured cycles, after calibration is released."""
+def counted_edges(record, start, end, settling, cycles, window):
+    """Rising CLKA edges in (start, end), the first settling ones skipped."""
     half = supply(record) / 2
-    time = record.time
-    cal_falls = crossings(time, record[CAL], half, rising=False)
-    start = cal_falls[-1] if len(cal_falls) else time[0]
+    edges = crossings(record.time, record[CLKA], half, rising=True)
+    edges = edges[(edges > start) & (edges < end)]
+    if len(edges) < settling + cycles:
+        raise ValueError(f"{len(edges)} CLKA cycles {window}, need {settling + cycles}")
+    return edges[settling:settling + cycles]
+
+
+def calibration_end(record):
+    """Time at which CAL last fell (record start if it never did)."""
+    half = supply(record) / 2
     if record[CAL][-1] > half:
         raise ValueError("CAL is still high at the end of the record")
-    edges = crossings(time, record[CLKA], half, rising=True)
-    edges = edges[edges > start]
-    if len(edges) < settling + cycles:
-        raise ValueError(f"{len(edges)} CLKA cycles after CAL fell, need {settling + cycles}")
-    return edges[settling:settling + cycles]
+    falls = crossings(record.time, record[CAL], half, rising=False)
+    return falls[-1] if len(falls) else record.time[0]
+
+
+def zero_window(record):
+    """(start, end) of the zero step, the part of the ZERO pulse after CAL falls."""
+    half = supply(record) / 2
+    released = calibration_end(record)
+    if record[ZERO][-1] > half:
+        raise ValueError("ZERO is still high at the end of the record")
+    windows = [(max(start, released), end) for start, end in high_windows(record.time, record[ZERO], half)
+               if end > released]
+    if not windows:
+        raise ValueError("ZERO never rose after CAL fell")
+    if len(windows) > 1:
+        raise ValueError(f"ZERO rose {len(windows)} times after CAL fell")
+    return windows[0]
+
+
+def zero_edges(record, settling=SETTLING_CYCLES, cycles=MEASURED_CYCLES):
+    """Rising CLKA edges of the counted zero-step cycles."""
+    start, end = zero_window(record)
+    return counted_edges(record, start, end, settling, cycles, "while ZERO was high")
+
+
+def conversion_edges(record, settling=SETTLING_CYCLES, cycles=MEASURED_CYCLES):
+    """Rising CLKA edges of the measured cycles, after calibration and any zero step."""
+    if ZERO in record:
+        return counted_edges(record, zero_window(record)[1], np.inf, settling, cycles, "after ZERO fell")
+    return counted_edges(record, calibration_end(record), np.inf, settling, cycles, "after CAL fell")
 
 
 def cycle_period(edges):
@@ -57,7 +97,10 @@ def cycle_period(edges):
 def sampled_bits(record, edges):
     """THERM[7:1] as 0/1, one row a cycle, column k-1 for THERM_k."""
     half = supply(record) / 2
-    return np.array([level_at(record.time, record[name], edges) > half for name in THERM]).T.astype(int)
+    levels = np.array([level_at(record.time, record[name], edges) for name in THERM]).T
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("a sampled THERM level is not a number")
+    return (levels > half).astype(int)
 
 
 def mean_code(record, edges):
@@ -112,9 +155,52 @@ def source_power(record, sources, start, end):
     return total, powers
 
 
-def calibrated_skew(record, edges):
-    """Skew (s) from this run's rings and the measured codes, as the host computes it."""
-    counts = calibration.counts_from_periods(ring_periods(record))
-    delays = calibration.cell_delays(counts)
-    inserted = sampled_bits(record, edges).sum(axis=0).tolist()
-    return calibration.calibrated_skew(inserted, len(edges), delays), delays
+def cell_delays(record):
+    """tau_1 .. tau_7 (s) from this run's rings, as the host computes them."""
+    return calibration.cell_delays(calibration.counts_from_periods(ring_periods(record)))
+
+
+def insertion_counts(record, edges):
+    """n_1 .. n_7, the cycles in which each cell was inserted."""
+    return sampled_bits(record, edges).sum(axis=0).tolist()
+
+
+def strobe_times(record, edges):
+    """Falling CLKA edge at which the code sampled at each edge was decided."""
+    half = supply(record) / 2
+    falls = crossings(record.time, record[CLKA], half, rising=False)
+    index = np.searchsorted(falls, edges) - 1
+    if np.any(index < 0):
+        raise ValueError("no falling CLKA edge ahead of the first measured cycle")
+    strobes = falls[index]
+    if np.any(edges - strobes >= cycle_period(edges)):
+        raise ValueError("a measured cycle has no falling CLKA edge in the cycle before it")
+    return strobes
+
+
+def flash_check(record, edges, band=FLASH_BAND):
+    """(errors, peak, worst) of the flash decisions over the measured cycles.
+
+    errors counts the cycles in which some sampled THERM_k lies on the wrong
+    side of its threshold, at the strobe, by more than band.  peak is the
+    largest |OUTP - OUTN| (V) and worst the largest disagreement (V), inside the
+    band or not.
+    """
+    strobes = strobe_times(record, edges)
+    integrator = record[OUTP] - record[OUTN]
+    held = level_at(record.time, integrator, strobes)
+    lsb = level_at(record.time, record[VREFP] - record[VREFN], strobes) / 4
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(lsb))):
+        raise ValueError("the integrator output or the ladder is not a number at a strobe")
+    if np.any(lsb <= 0):
+        raise ValueError("VREFP is not above VREFN at a strobe")
+
+    # thresholds th_k = (k - 4) V_LSB, one row a cycle
+    thresholds = np.outer(lsb, np.arange(1, 8) - 4)
+    bits = sampled_bits(record, edges)
+    past = np.where(bits == 1, thresholds - held[:, None], held[:, None] - thresholds)
+    past = np.clip(past, 0, None)
+    errors = int(np.count_nonzero(np.any(past > band, axis=1)))
+
+    peak = peak_magnitude(record.time, integrator, edges[0], edges[-1] + cycle_period(edges))
+    return errors, peak, float(past.max())

@@ -20,6 +20,9 @@ class Record:
             if values.shape != self.time.shape:
                 raise ValueError(f"column {name} has {values.shape} points, time has {self.time.shape}")
 
+    def __contains__(self, name):
+        return name in self.columns
+
     def __getitem__(self, name):
         try:
             return self.columns[name]
@@ -75,6 +78,17 @@ def time_mean(time, values, start, end):
         raise ValueError(f"window {start:.4e} to {end:.4e} s holds fewer than two points")
     span = time[window][-1] - time[window][0]
     return float(np.trapezoid(values[window], time[window]) / span)
+
+
+def peak_magnitude(time, values, start, end):
+    """Largest |values| over [start, end], the window ends interpolated."""
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise ValueError(f"window {start:.4e} to {end:.4e} s holds fewer than two points")
+    inside = np.concatenate([values[window], level_at(time, values, [start, end])])
+    if not np.all(np.isfinite(inside)):
+        raise ValueError(f"window {start:.4e} to {end:.4e} s holds a value that is not a number")
+    return float(np.abs(inside).max())
 
 
 def high_windows(time, values, level):

@@ -1,6 +1,6 @@
-ALLOT accuracy: calibration rings, release of CAL, conversion at +200 ps
+ALLOT accuracy: calibration rings, zero step, conversion at +200 ps
 *----------------------------------------------------------------------
-* accuracy.sp  calibrated skew and power at one transient
+* accuracy.sp  calibrated skew and power in one transient
 *----------------------------------------------------------------------
 .include ../circuits/allot_core.sp
 
@@ -11,7 +11,8 @@ ALLOT accuracy: calibration rings, release of CAL, conversion at +200 ps
 * first falling edge of CLKA used by the calibration sequence, plus clock-to-output
 .param t0     = {start + 15.1n}
 .param tcal   = {t0 + 320n}
-.param tstop  = {tcal + 5n + length*10n}
+.param tzero  = {tcal + length*10n}
+.param tstop  = {tzero + 5n + length*10n}
 
 *----------------------------------------------------------------------
 * Supply and references
@@ -56,8 +57,12 @@ Vsel6  cal_sel6_s 0 pwl(0 0 {t0+240n} 0 {t0+240n+50p} {vdd} {t0+280n} {vdd} {t0+
 Vsel7  cal_sel7_s 0 pwl(0 0 {t0+280n} 0 {t0+280n+50p} {vdd} {t0+320n} {vdd} {t0+320n+50p} 0)
 Vcal   cal_s 0 pwl(0 {vdd} {tcal} {vdd} {tcal+50p} 0)
 
+* zero step from the release of CAL, 16 + 96 cycles
+Vzero  zero_s 0 pwl(0 0 {tcal} 0 {tcal+50p} {vdd} {tzero} {vdd} {tzero+50p} 0)
+
 Rring  ring_en_s ring_en 50
 Rcal   cal_s     cal     50
+Rzero  zero_s    zero    50
 Rsel1  cal_sel1_s cal_sel1 50
 Rsel2  cal_sel2_s cal_sel2 50
 Rsel3  cal_sel3_s cal_sel3 50
@@ -69,14 +74,15 @@ Rsel7  cal_sel7_s cal_sel7 50
 *----------------------------------------------------------------------
 * Converter
 *----------------------------------------------------------------------
-Xdut clka clkb ibias vrefp vrefn vcm cal
+Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    cal_sel7 cal_sel6 cal_sel5 cal_sel4 cal_sel3 cal_sel2 cal_sel1 ring_en
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-.options method=trap reltol=1e-3 trtol=2
+.options method=trap reltol=1e-3 trtol=2 vntol=1e-5 abstol=1e-10 klu
 .tran 20p {tstop} 0 50p
-.save v(vdd) v(clka) v(cal) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm)
+.save v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm)
++     v(xdut.outp) v(xdut.outn)
 +     v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7)
 +     v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 +     i(vvdd) i(vrefp) i(vrefn) i(vvcm)
@@ -86,6 +92,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata accuracy.txt v(vdd) v(clka) v(cal) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm) v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) i(vvdd) i(vrefp) i(vrefn) i(vvcm)
+wrdata accuracy.txt v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm) v(xdut.outp) v(xdut.outn) v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) i(vvdd) i(vrefp) i(vrefn) i(vvcm)
 .endc
 .end

@@ -13,7 +13,11 @@ ALLOT charge pump currents
 Vvdd    vdd    0      {vdd}
 Vvcm    vcm    0      {vcm}
 Ibias   vdd    bias   {ibias}
-Xbias   bias   ibcp   iboa   vdd    0      bias
+Xbias   bias   ibcp   iboa   ibfl   vdd    0      bias
+
+* op-amp and flash bias diodes
+XMoa    iboa   iboa   0      0      sg13_lv_nmos w=4u l=2u ng=1 m=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMfl    ibfl   ibfl   0      0      sg13_lv_nmos w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * summing nodes held at VCM, currents read from the sources
 Vsump   sump   0      {vcm}

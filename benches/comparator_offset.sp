@@ -1,6 +1,6 @@
 comparator offset and decision time
 *----------------------------------------------------------------------
-* comparator_offset.sp  mid-scale comparator on the ladder, input ramps
+* comparator_offset.sp  top comparator on the ladder, threshold search
 *----------------------------------------------------------------------
 .include ../circuits/ladder.sp
 .options method=gear reltol=1e-4
@@ -8,14 +8,10 @@ comparator offset and decision time
 *----------------------------------------------------------------------
 * Parameters
 *----------------------------------------------------------------------
-* differential input ramp, corner values (V) and times
-.param x1     = -0.03
-.param x2     = 0.03
-.param x3     = 0.03
-.param x4     = -0.03
-.param t2     = 160n
-.param t3     = 160.01n
-.param t4     = 320n
+* comparator 7 threshold, nominal (V differential)
+.param th     = 0.24
+* differential input about th (V)
+.param x      = 0
 * square-wave overdrive for the decision time (V differential)
 .param od     = 0
 
@@ -29,114 +25,89 @@ Rrefp  refp_s vrefp  50
 Rrefn  refn_s vrefn  50
 
 *----------------------------------------------------------------------
-* Inputs around VCM, ramp plus square wave, 50 ohm
+* Inputs around VCM, level plus square wave, 50 ohm
 *----------------------------------------------------------------------
-Vpr    inp_r  0      pwl(0 {0.6+x1/2} {t2} {0.6+x2/2} {t3} {0.6+x3/2} {t4} {0.6+x4/2})
-Vps    inp_s  inp_r  pulse({od/2} {-od/2} 4.5n 50p 50p 3.95n 8n)
-Vnr    inn_r  0      pwl(0 {0.6-x1/2} {t2} {0.6-x2/2} {t3} {0.6-x3/2} {t4} {0.6-x4/2})
-Vns    inn_s  inn_r  pulse({-od/2} {od/2} 4.5n 50p 50p 3.95n 8n)
+Vps    inp_s  0      pulse({0.6+(th+x+od/2)/2} {0.6+(th+x-od/2)/2} 10n 50p 50p 9.95n 20n)
+Vns    inn_s  0      pulse({0.6-(th+x+od/2)/2} {0.6-(th+x-od/2)/2} 10n 50p 50p 9.95n 20n)
 Rinp   inp_s  inp    50
 Rinn   inn_s  inn    50
 
 *----------------------------------------------------------------------
-* Strobe, 4 ns period, 50 ps edges, 50 ohm
+* Strobe, 100 MHz as in the converter, 50 ps edges, 50 ohm
 *----------------------------------------------------------------------
-Vclk   clk_s  0      pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+* The latch kicks the preamplifier outputs by about 0.4 V at reset, and
+* they take about 3 ns to recover, so a faster strobe reads memory.
+Vclk   clk_s  0      pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 Rclk   clk_s  clk    50
 
 *----------------------------------------------------------------------
-* Ladder, comparator 4 and its load
+* Ladder, comparator 7, its bias and its load
 *----------------------------------------------------------------------
-* Comparator 4 has all four inputs near VCM, so its kickback is common
-* mode and the bench's input source impedance cannot bias the offset.
+* An outer comparator has only two of its four preamplifier inputs on at
+* the threshold, so its offset is the largest of the seven.
 Xladder vrefp vrefn t7 t6 t5 t4 t3 t2 t1 t1 t2 t3 t4 t5 t6 t7 0 ladder
-Xcmp   inp inn t4 t4 clk q qb vdd 0 comparator
+Ibias  vdd    nbias  {10u*ibias_scale}
+XMbias nbias  nbias  0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+Xcmp   inp inn t7 t1 clk q qb nbias vdd 0 comparator
 Cq     q      0      5f
 Cqb    qb     0      5f
 
 .control
-save v(vdd) v(inp_s) v(inn_s) v(clk) v(q)
-* Vectors live in one plot only, so results pass between runs as variables.
-set failed = 0
+save v(vdd) v(clk) v(q) v(t7) v(t1) v(inp_s) v(inn_s)
 
-* coarse triangle, 1.5 mV a strobe
-tran 20p 320n
-let vh  = v(vdd)[0]/2
-let tup = -1
-let tdn = -1
-meas tran tup when v(q)=vh rise=1 from=3n to=160n
-meas tran tdn when v(q)=vh fall=1 from=160n to=320n
-if tup < 0
-  set failed = 1
+*----------------------------------------------------------------------
+* Threshold search
+*----------------------------------------------------------------------
+* Each trial starts from reset and strobes once at 5 ns, so no decision
+* carries over. Twelve halvings of +-60 mV leave 0.03 mV.
+let lo = -0.06
+let hi = 0.06
+let trial = 0
+while trial < 12
+  let mid = (lo + hi)/2
+  alterparam x = $&mid
+  reset
+  tran 20p 6.5n
+  let vh = v(vdd)[0]/2
+  meas tran qend find v(q) at=6.4n
+  if qend > vh
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let trial = trial + 1
 end
-if tdn < 0
-  set failed = 1
-end
 
-* input at the strobe before each flip
-let tsu = 2n + 4n*floor((tup - 2n)/4n)
-let tsd = 2n + 4n*floor((tdn - 2n)/4n)
-meas tran pu find v(inp_s) at=tsu
-meas tran nu find v(inn_s) at=tsu
-meas tran pd find v(inp_s) at=tsd
-meas tran nd find v(inn_s) at=tsd
-let a1 = pu - nu - 2m
-let a2 = pu - nu + 0.5m
-let a3 = pd - nd + 2m
-let a4 = pd - nd - 0.5m
-
-* fine ramps, 0.05 mV a strobe, across each coarse flip
-alterparam x1 = $&a1
-alterparam x2 = $&a2
-alterparam x3 = $&a3
-alterparam x4 = $&a4
-alterparam t2 = 200n
-alterparam t3 = 200.01n
-alterparam t4 = 400n
+* input at the threshold against the ladder's own tap difference
+let xflip = (lo + hi)/2
+set xflip = $&xflip
+alterparam x = $xflip
 reset
-tran 20p 400n
-let vh  = v(vdd)[0]/2
-let tup = -1
-let tdn = -1
-meas tran tup when v(q)=vh rise=1 from=3n to=200n
-meas tran tdn when v(q)=vh fall=1 from=200n to=400n
-if tup < 0
-  set failed = 1
-end
-if tdn < 0
-  set failed = 1
-end
-let tsu = 2n + 4n*floor((tup - 2n)/4n)
-let tsd = 2n + 4n*floor((tdn - 2n)/4n)
-meas tran pu find v(inp_s) at=tsu
-meas tran nu find v(inn_s) at=tsu
-meas tran pd find v(inp_s) at=tsd
-meas tran nd find v(inn_s) at=tsd
-let offu = (pu - nu)*1000
-let offd = (pd - nd)*1000
-let offm = (offu + offd)/2
-let a1 = offm/1000
-set offu = $&offu
-set offd = $&offd
+tran 20p 1n
+meas tran pin find v(inp_s) at=0.5n
+meas tran nin find v(inn_s) at=0.5n
+meas tran tap7 find v(t7) at=0.5n
+meas tran tap1 find v(t1) at=0.5n
+let offm = (pin - nin - (tap7 - tap1))*1000
 set offm = $&offm
 
-* 1 mV either side of the measured threshold
-alterparam x1 = $&a1
-alterparam x2 = $&a1
-alterparam x3 = $&a1
-alterparam x4 = $&a1
+*----------------------------------------------------------------------
+* Decision time, 1 mV either side of the threshold
+*----------------------------------------------------------------------
+alterparam x = $xflip
 alterparam od = 2m
 reset
-tran 10p 16n
+tran 10p 40n
 let vh  = v(vdd)[0]/2
 let tcr = -1
 let tqr = -1
 let tcf = -1
 let tqf = -1
-meas tran tcr when v(clk)=vh rise=1 from=9n
-meas tran tqr when v(q)=vh rise=1 from=9n
-meas tran tcf when v(clk)=vh rise=1 from=13n
-meas tran tqf when v(q)=vh fall=1 from=13n
+meas tran tcr when v(clk)=vh rise=1 from=21n
+meas tran tqr when v(q)=vh rise=1 from=21n
+meas tran tcf when v(clk)=vh rise=1 from=31n
+meas tran tqf when v(q)=vh fall=1 from=31n
+set failed = 0
 if tqr < 0
   set failed = 1
 end
@@ -151,10 +122,8 @@ if dfall > drise
 end
 
 if $failed > 0
-  echo "comparator_offset: a flip was not found, no figures printed"
+  echo "comparator_offset: no decision at 1 mV, no figures printed"
 else
-  echo "offset_up_mv = $offu"
-  echo "offset_down_mv = $offd"
   echo "offset_mv = $offm"
   echo "decision_ps = $&dec"
 end

@@ -5,28 +5,30 @@ ALLOT integrator loop stability
 .include ../circuits/bias.sp
 .include ../circuits/charge_pump.sp
 .include ../circuits/integrator.sp
+.include ../circuits/flash.sp
 
 .param vcm = 0.6
 .param ibias = {10u*ibias_scale}
-* seven comparator inputs while evaluating, the heavier of their two states
-.param cload = 280f
 .options method=gear reltol=1e-4
 
 Vvdd    vdd    0      {vdd}
 Vvcm    vcm    0      {vcm}
+Vrefp   vrefp  0      0.76
+Vrefn   vrefn  0      0.44
 
 *----------------------------------------------------------------------
 * A: closed integrator, leak and power
 *----------------------------------------------------------------------
 * The op-amp and bias draw from their own supply so that their power
-* can be read apart from the idle pump.
+* can be read apart from the idle pump. In every section the op-amp
+* drives a whole flash with its strobe low, so the load holds the
+* preamplifier gates with their Miller gain.
 Vvdda   vdda   0      {vdd}
 Ibiasa  vdda   biasa  {ibias}
-Xbiasa  biasa  ibcpa  iboaa  vdda   0      bias
+Xbiasa  biasa  ibcpa  iboaa  ibfla  vdda   0      bias
 Xpumpa  0 vdd 0 vdd sumpa sumna vcm ibcpa vdd 0 charge_pump
 Xinta   sumpa  sumna  outpa  outna  0      vcm    iboaa  vdda   0      integrator
-Cloadpa outpa  0      {cload}
-Cloadna outna  0      {cload}
+Xadca   outpa  outna  vrefp  vrefn  0      ibfla  th7a th6a th5a th4a th3a th2a th1a vdd 0 flash
 Ileakp  0      sumpa  dc 0 ac 1
 Ileakn  sumna  0      dc 0 ac 1
 
@@ -37,12 +39,11 @@ Ileakn  sumna  0      dc 0 ac 1
 * differential loop is excited. The zero-volt sources keep the DC point.
 Vvddb   vddb   0      {vdd}
 Ibiasb  vddb   biasb  {ibias}
-Xbiasb  biasb  ibcpb  iboab  vddb   0      bias
+Xbiasb  biasb  ibcpb  iboab  ibflb  vddb   0      bias
 Xpumpb  0 vdd 0 vdd sumpb sumnb vcm ibcpb vdd 0 charge_pump
 Xampb   sumpb  sumnb  outpb  outnb  vcm    iboab  vddb   0      opamp
 Xnetb   sumpb  sumnb  fbpb   fbnb   0      vcm    vddb   0      integrator_network
-Cloadpb outpb  0      {cload}
-Cloadnb outnb  0      {cload}
+Xadcb   outpb  outnb  vrefp  vrefn  0      ibflb  th7b th6b th5b th4b th3b th2b th1b vdd 0 flash
 Vinjpb  fbpb   outpb  dc 0 ac 0
 Vinjnb  outnb  fbnb   dc 0 ac 0
 Iinjpb  0      fbpb   dc 0 ac 0
@@ -56,13 +57,12 @@ Iinjnb  fbnb   0      dc 0 ac 0
 * common-mode path through C_int together.
 Vvddc   vddc   0      {vdd}
 Ibiasc  vddc   biasc  {ibias}
-Xbiasc  biasc  ibcpc  iboac  vddc   0      bias
+Xbiasc  biasc  ibcpc  iboac  ibflc  vddc   0      bias
 Xpumpc  0 vdd 0 vdd sumpc sumnc vcm ibcpc vdd 0 charge_pump
 Xcorec  sumpc  sumnc  outpc  outnc  ctlc   iboac  nbiasc vddc   0      opamp_core
 Xcmfbc  fbpc   fbnc   vcm    ctlc   nbiasc vddc   0      opamp_cmfb
 Xnetc   sumpc  sumnc  fbpc   fbnc   0      vcm    vddc   0      integrator_network
-Cloadpc outpc  0      {cload}
-Cloadnc outnc  0      {cload}
+Xadcc   outpc  outnc  vrefp  vrefn  0      ibflc  th7c th6c th5c th4c th3c th2c th1c vdd 0 flash
 Vinjpc  fbpc   outpc  dc 0 ac 0
 Vinjnc  fbnc   outnc  dc 0 ac 0
 Iinjpc  0      fbpc   dc 0 ac 0

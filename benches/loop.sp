@@ -35,18 +35,20 @@ Vcal   cal_s  0 pwl(0 {vdd} {start+15.1n} {vdd} {start+15.15n} 0)
 Rcal   cal_s  cal 50
 Vring  ring_en 0 0
 Vsel   cal_sel 0 0
+Vzero  zero    0 0
 
 *----------------------------------------------------------------------
 * Converter
 *----------------------------------------------------------------------
-Xdut clka clkb ibias vrefp vrefn vcm cal
+Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    cal_sel cal_sel cal_sel cal_sel cal_sel cal_sel cal_sel ring_en
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-.options method=trap reltol=1e-3 trtol=2
-.tran 20p {tstop} 0 50p
+.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
+.tran 100p {tstop} 0 500p
 .save v(vdd) v(clka) v(cal) v(xdut.cka_d) v(xdut.sump) v(xdut.sumn) v(vcm)
++     v(xdut.outp) v(xdut.outn) v(vrefp) v(vrefn)
 +     v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 
 .control
@@ -54,6 +56,6 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata loop.txt v(vdd) v(clka) v(cal) v(xdut.cka_d) v(xdut.sump) v(xdut.sumn) v(vcm) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
+wrdata loop.txt v(vdd) v(clka) v(cal) v(xdut.cka_d) v(xdut.sump) v(xdut.sumn) v(vcm) v(xdut.outp) v(xdut.outn) v(vrefp) v(vrefn) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 .endc
 .end

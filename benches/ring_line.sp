@@ -4,8 +4,9 @@ ring_line: line steps against calibration ring periods
 *----------------------------------------------------------------------
 
 .include ../circuits/ring_return.sp
+.include ../circuits/delay_cell.sp
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 *----------------------------------------------------------------------
 * Supply
@@ -87,7 +88,7 @@ VEN ring_en_src 0 PWL(
 
 .control
 save in out ring_out vdd
-tran 5p 246.5n
+tran 10p 246.5n
 
 let vh     = v(vdd)[0]/2
 let ok     = 1

@@ -1,6 +1,8 @@
 *----------------------------------------------------------------------
 * allot_core.sp  ALLOT analog top level
 *----------------------------------------------------------------------
+.include delay_cell.sp
+.include tg_mux.sp
 .include ref_line.sp
 .include ring_return.sp
 .include dtc_select.sp
@@ -24,13 +26,24 @@ XMP2 OUT MID VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd
 *----------------------------------------------------------------------
 * Converter
 *----------------------------------------------------------------------
-.subckt allot_core CLKA CLKB IBIAS VREFP VREFN VCM CAL
+.subckt allot_core CLKA CLKB IBIAS VREFP VREFN VCM CAL ZERO
 + CAL_SEL7 CAL_SEL6 CAL_SEL5 CAL_SEL4 CAL_SEL3 CAL_SEL2 CAL_SEL1 RING_EN
 + THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 RING_OUT VDD VSS
 
-* clock buffers; each line has its own, so both line inputs see equal drive
-XBLA CLKA CLKA_LINE VDD VSS allot_core_buffer
-XBLB CLKB CLKB_LINE VDD VSS allot_core_buffer
+* zero mux, CLKA into the reference path while ZERO is high
+* The twin on the CLKA path is held on CLKA. Both muxes load both clocks
+* with one pass gate each, so the zero reading holds the muxes and line
+* buffers with their own mismatch.
+XZN  ZEROB ZERO    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XZP  ZEROB ZERO    VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XZB  CLKB  CLKA ZERO ZEROB CLKB_ZMUX VDD VSS tg_mux
+XZA  CLKA  CLKB VSS  VDD   CLKA_ZMUX VDD VSS tg_mux
+
+* line buffers, one each, so both line inputs see equal drive
+XBLA CLKA_ZMUX CLKA_LINE VDD VSS allot_core_buffer
+XBLB CLKB_ZMUX CLKB_LINE VDD VSS allot_core_buffer
+
+* logic buffers
 XBCA CLKA CLKA_LOGIC VDD VSS allot_core_buffer
 XBCB CLKB CLKB_LOGIC VDD VSS allot_core_buffer
 
@@ -49,10 +62,10 @@ XSEL  THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
 * detector and pump
 XCLR CLKA_LOGIC CLKB_LOGIC CAL CLR CALD VDD VSS pfd_clear
 XPFD CKA_D CKB_D CLR UP UPB DN DNB VDD VSS pfd
-XBIAS IBIAS IB_CP IB_OA VDD VSS bias
+XBIAS IBIAS IB_CP IB_OA IB_FL VDD VSS bias
 XCP  UP UPB DN DNB SUMP SUMN VCM IB_CP VDD VSS charge_pump
 
 * loop filter and quantiser
 XINT SUMP SUMN OUTP OUTN CALD VCM IB_OA VDD VSS integrator
-XADC OUTP OUTN VREFP VREFN STROBE THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 VDD VSS flash
+XADC OUTP OUTN VREFP VREFN STROBE IB_FL THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 VDD VSS flash
 .ends allot_core

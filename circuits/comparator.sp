@@ -1,24 +1,48 @@
 *----------------------------------------------------------------------
-* comparator.sp  four-input StrongARM latch with SR output latch
+* comparator.sp  preamplified StrongARM latch with SR output latch
 *----------------------------------------------------------------------
-.subckt comparator INP INN REFP REFN CLK Q QB VDD VSS
+.subckt comparator INP INN REFP REFN CLK Q QB NBIAS VDD VSS
 
+*----------------------------------------------------------------------
+* Preamplifier
+*----------------------------------------------------------------------
+* Always on, so the gate charge that the integrator outputs see does not
+* change between reset and evaluation, and the latch kick lands on the
+* resistive loads instead of the op-amp outputs.
+
+* tail, two units of the flash bias diode (20 uA)
+XMpt   PT   NBIAS VSS  VSS  sg13_lv_nmos w=2u   l=1u    ng=1 m=2 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+
+* input quad, 5 um2 each, every one its own instance
+* W/L of 80 keeps the pairs near weak inversion for a gain of about 2.5.
+* At 6/0.6 um they ran in strong inversion with a gain of 1.4, and the
+* latch offset showed through at 11 mV.
+XMinp  PL   INP  PT   VSS  sg13_lv_nmos w=20u  l=0.25u ng=1 m=1 ad=6.8p   as=6.8p   pd=40.68u ps=40.68u
+XMrefn PL   REFN PT   VSS  sg13_lv_nmos w=20u  l=0.25u ng=1 m=1 ad=6.8p   as=6.8p   pd=40.68u ps=40.68u
+XMinn  PR   INN  PT   VSS  sg13_lv_nmos w=20u  l=0.25u ng=1 m=1 ad=6.8p   as=6.8p   pd=40.68u ps=40.68u
+XMrefp PR   REFP PT   VSS  sg13_lv_nmos w=20u  l=0.25u ng=1 m=1 ad=6.8p   as=6.8p   pd=40.68u ps=40.68u
+
+* loads, about 19 kohm
+XRL    VDD  PL   VSS  rppd w=0.5u l=36u m=1 b=0
+XRR    VDD  PR   VSS  rppd w=0.5u l=36u m=1 b=0
+
+*----------------------------------------------------------------------
+* Latch
+*----------------------------------------------------------------------
 * clocked tail
-XMtail TAIL CLK  VSS  VSS  sg13_lv_nmos w=10u  l=0.13u ng=1 m=1 ad=3.4p   as=3.4p   pd=20.68u ps=20.68u
+XMtail TAIL CLK  VSS  VSS  sg13_lv_nmos w=4u   l=0.13u ng=1 m=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
-* input quad
-* NMOS inputs keep 0.6 V of gate drive at 1.08 V, against 0.36 V for a
-* PMOS pair at the 0.72 V tap. 3 um2 each, every one its own instance.
-XMinp  DL   INP  TAIL VSS  sg13_lv_nmos w=12u  l=0.25u ng=1 m=1 ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
-XMrefn DL   REFN TAIL VSS  sg13_lv_nmos w=12u  l=0.25u ng=1 m=1 ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
-XMinn  DR   INN  TAIL VSS  sg13_lv_nmos w=12u  l=0.25u ng=1 m=1 ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
-XMrefp DR   REFP TAIL VSS  sg13_lv_nmos w=12u  l=0.25u ng=1 m=1 ad=4.08p  as=4.08p  pd=24.68u ps=24.68u
+* inputs, crossed: PR is high when INP wins, and pulls DL and OL down
+* Sized with the cross-coupled pair for a latch offset near 15 mV, which
+* the preamplifier divides down.
+XMil   DL   PR   TAIL VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 m=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMir   DR   PL   TAIL VSS  sg13_lv_nmos w=4u   l=0.5u  ng=1 m=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
-* cross-coupled latch
-XMnl   OL   OR   DL   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1 m=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
-XMnr   OR   OL   DR   VSS  sg13_lv_nmos w=3u   l=0.13u ng=1 m=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
-XMpl   OL   OR   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 m=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-XMpr   OR   OL   VDD  VDD  sg13_lv_pmos w=2u   l=0.13u ng=1 m=1 ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+* cross-coupled pair
+XMnl   OL   OR   DL   VSS  sg13_lv_nmos w=4u   l=0.25u ng=1 m=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMnr   OR   OL   DR   VSS  sg13_lv_nmos w=4u   l=0.25u ng=1 m=1 ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+XMpl   OL   OR   VDD  VDD  sg13_lv_pmos w=3u   l=0.25u ng=1 m=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
+XMpr   OR   OL   VDD  VDD  sg13_lv_pmos w=3u   l=0.25u ng=1 m=1 ad=1.02p  as=1.02p  pd=6.68u  ps=6.68u
 
 * reset while CLK is low
 * DL and DR are reset as well, so no charge of the last decision remains.

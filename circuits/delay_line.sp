@@ -36,6 +36,4 @@ XNS  SELB  SEL     VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0
 XPS  SELB  SEL     VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
 XD  IN  CELL VDD VSS delay_cell
 XM  IN  CELL SEL SELB OUT VDD VSS tg_mux
-* wire estimate, stage to stage
-CwOUT OUT VSS 2f
 .ends delay_line_stage

@@ -51,10 +51,19 @@ XRSN    OUTN   sense  VSS    rppd w=0.5u l=500u
 XCSP    OUTP   sense  cap_cmim w=4u l=4u
 XCSN    OUTN   sense  cap_cmim w=4u l=4u
 
+* sense divider to VCM
+* Takes the common-mode loop gain down by about 3.5 dB for phase margin,
+* because the wide error pair below has four times the gm of the first.
+XRSV    sense  VCM    VSS    rppd w=0.5u l=180u
+
 * error amplifier, 10 uA
+* The pair runs at the current density of the main input pair, so both
+* tails sit at the same drain voltage and their 4:1 ratio holds. A 1/1 um
+* pair left the tails 0.14 V apart and the output common mode 11 to 31 mV
+* above VCM, which moves the outer flash thresholds by as much again.
 XMC0    cmtail NBIAS  VSS    VSS   sg13_lv_nmos w=4u     l=2u     ad=1.16p    as=1.16p    pd=8.58u   ps=8.58u
-XMC1    cmref  VCM    cmtail VSS   sg13_lv_nmos w=1u     l=1u     ad=0.29p    as=0.29p    pd=2.58u   ps=2.58u  $ low gm keeps the CM loop slower than the DM loop
-XMC2    CMCTL  sense  cmtail VSS   sg13_lv_nmos w=1u     l=1u     ad=0.29p    as=0.29p    pd=2.58u   ps=2.58u
+XMC1    cmref  VCM    cmtail VSS   sg13_lv_nmos w=6u     l=1u     ad=1.74p    as=1.74p    pd=12.58u  ps=12.58u
+XMC2    CMCTL  sense  cmtail VSS   sg13_lv_nmos w=6u     l=1u     ad=1.74p    as=1.74p    pd=12.58u  ps=12.58u
 XMC3    cmref  cmref  VDD    VDD   sg13_lv_pmos w=1u     l=0.5u   ad=0.29p    as=0.29p    pd=2.58u   ps=2.58u
 XMC4    CMCTL  CMCTL  VDD    VDD   sg13_lv_pmos w=1u     l=0.5u   ad=0.29p    as=0.29p    pd=2.58u   ps=2.58u
 

@@ -116,9 +116,12 @@ state of each.
        mismatch over the reset pulse read about 16 ps at zero skew, and the
        least-squares fit of the INL hides it.
      - serious
-     - A zero step in calibration (ref_line's dummy input mux selects CLKA,
-       and the host subtracts the reading). Not built yet.
-     - Open, listed in ``signoff/pending``.
+     - A zero step after the rings: a zero mux ahead of the line buffers
+       sends CLKA into the reference path while ZERO is high, and the host
+       subtracts the zero reading (``allot.calibration.zeroed_skew``).
+     - ``accuracy`` runs the zero step in its one transient and prints
+       skew_ps with the step, skew_nozero_ps and zero_ps (row
+       error_200ps).
    * - S2
      - A common-mode pump error drifts the summing nodes by 0.8 mV a cycle
        through a 25 Mohm leak path, towards 0.4 V over 4096 cycles.
@@ -142,3 +145,145 @@ state of each.
        clock releases it.
      - ``pfd`` prints up_ns_early at every corner (row pfd_early_clkb);
        ``loop`` at -900 ps at typ must give code 0 (row saturate_minus900).
+
+3. Third review: the first circuit and the zero step
+====================================================
+
+The first transistor circuit was read as netlists, figures and saved
+waveforms, and the zero step was read by a reviewer who had no part in it.
+The table gives each case with its state in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - An op-amp input offset drives a constant current through the 100 kohm
+       summing-node paths, about 1.25 ps of apparent skew per mV, which the
+       rings never see.
+     - serious
+     - The zero step removes it with every other static offset.
+     - ``accuracy`` with the zero step. The offset figure under mismatch and
+       the four-sample accuracy runs are listed in ``signoff/pending``.
+   * - Z2
+     - A zero mux placed after the line buffers leaves the buffers' own
+       mismatch and the logic load out of the zero reading.
+     - serious
+     - The zero mux (``XZB``) sits ahead of the line buffers, and a twin
+       (``XZA``) held on CLKA sits ahead of the delay line's buffer, so both
+       clocks and both buffers carry equal loads.
+     - ``accuracy`` with the zero step.
+   * - Z3
+     - A clean-clone CI run took 238 CPU-minutes, over the 180 that a
+       2-core machine allows in 120 minutes.
+     - blocking
+     - A time step chosen per bench, a threshold search in
+       ``comparator_offset`` in place of input ramps, and a shorter
+       ``ring_line`` step.
+     - The clean-clone run's CPU time, and the bench times in the design
+       notes.
+   * - Z4
+     - A short counter gate cannot calibrate, because one count is about
+       90 ps of tau_k with a four-cycle gate.
+     - serious
+     - A transistor run takes tau_k from the RING_OUT periods in its own
+       waveform.
+     - ``accuracy`` (``allot.converter.ring_periods``). The counter itself
+       is not built yet.
+   * - Z5
+     - A comparator offset of 8.5 mV from 30 samples is 1.3 standard errors
+       from the 10 mV limit, and only the typical corner was run.
+     - minor
+     - Preamplifier inputs of 5 um2 at W/L = 80 and a larger latch bring the
+       top comparator to 7.1 mV at typ; a project row holds slow_cold.
+     - ``comparator_offset`` at typ (locked) and slow_cold (row
+       comparator_offset_slow), on comparator 7, the worst of the seven.
+   * - Z6
+     - cmfb_stable (46.1 degrees at fast_cold) and tau_min (103.7 ps at
+       fast_cold) have under 10% margin.
+     - minor
+     - The CMFB loop gain is taken down by a sense divider to VCM, which
+       gives 54.8 degrees at fast_cold. tau_min is held by the drawn line,
+       as recorded in the design notes.
+     - The corner runs of CI.
+   * - Z7
+     - The flash decides by the common mode of its inputs. Each strobe pulls
+       both op-amp outputs down by 0.25 to 0.3 V through the seven input
+       quads, and each reset lifts them to 1.4 V, so the signal pair sits
+       near cut-off at the decision and the quads compare their ladder taps.
+     - blocking
+     - A static preamplifier in every comparator isolates the op-amp from
+       the latch, and the CMFB error amplifier runs at the main pair's
+       current density, so the output common mode sits within 3 mV of VCM.
+     - Rows flash_errors and integrator_peak in ``loop`` at every corner and
+       in-range skew, and in ``accuracy``.
+
+4. Review of the preamplified flash
+===================================
+
+The change of the flash in Z7 was reviewed before it was built, against the
+specification and the plan alone. The table gives each finding and its
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With one shared tail, an outer comparator has only two inputs on at
+       its threshold and compares OUTP with its tap alone. An output common
+       mode 10 mV off the ladder midpoint moves thresholds 5 to 7 by 14 to
+       20 mV, the whole 20 mV band of flash_errors. The first CMFB left the
+       common mode 11 to 31 mV high.
+     - serious
+     - CMFB error pair sized to the main pair's current density (6/1 um), so
+       both tails sit at the same drain voltage. The common-mode error is
+       now 2 to 3 mV at every corner (integrator_ac, cm_err).
+     - ``loop``, row flash_errors at every corner.
+   * - P2
+     - The flash load on each op-amp output is 134 to 180 fF and varies
+       with the output level, not a constant 100 to 130 fF.
+     - serious
+     - ``integrator_ac`` now loads every op-amp with a whole flash instead
+       of a fixed capacitor.
+     - ``integrator_ac``, rows opamp_pm_slow, opamp_stable and
+       cmfb_stable.
+   * - P3
+     - Preamplifier gain is 1.2 to 2.4 rather than 3, so the latch offset
+       counts for more than claimed.
+     - minor
+     - The 6/0.6 um inputs measured a gain of 1.4 at comparator 7. Inputs of
+       20/0.25 um at W/L = 80 and a latch of 4/0.5 um inputs with
+       4/0.25 um cross-coupled devices bring the offset sigma to 7.1 mV.
+     - ``comparator_offset``.
+   * - P4
+     - The outer comparators have the largest offset, so a bench on
+       comparator 4 reads low.
+     - minor
+     - The bench tests comparator 7.
+     - ``comparator_offset``.
+   * - P5
+     - The preamplifier output time constant is 0.42 to 0.56 ns, not
+       0.3 ns, and its lag adds to the integrator's at the strobe.
+     - minor
+     - None in the circuit. The strobe comes 5 ns after the rising edge,
+       and the flash check compares every decision with the integrator
+       output just before the strobe.
+     - ``loop`` and ``accuracy``, row flash_errors.
+   * - P6
+     - The comparator gains a bias port, the bias block a third output,
+       and the flash about 35 MOS.
+     - minor
+     - Ports and device counts updated in the netlists and the design
+       notes.
+     - None.

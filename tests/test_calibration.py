@@ -68,3 +68,49 @@ def test_zero_skew_reads_zero_with_alternating_codes():
 def test_bad_records_are_refused(inserted, cycles):
     with pytest.raises(ValueError):
         calibration.calibrated_skew(inserted, cycles, [130e-12] * 7)
+
+
+def test_zero_step_known_answer_with_unequal_cells():
+    inserted = [96, 96, 96, 96, 48, 0, 0]
+    zero = [96, 96, 96, 48, 0, 0, 0]
+    want = (TAU[3] + TAU[4]) / 2
+    assert calibration.zeroed_skew(inserted, 96, zero, 96, TAU) == pytest.approx(want, abs=1e-16)
+
+
+def test_zero_step_pairs_each_count_with_its_own_cell():
+    first = calibration.zeroed_skew([96, 0, 0, 0, 0, 0, 0], 96, [0, 0, 0, 0, 0, 0, 96], 96, TAU)
+    assert first == pytest.approx(TAU[0] - TAU[6], abs=1e-16)
+
+
+def test_zero_step_cancels_a_static_offset():
+    # a 37.5 ps offset shows in both readings, each window divided by its own length
+    zero = [64, 64, 64, 64, 0, 0, 0]
+    inserted = [96, 96, 96, 96, 96, 48, 0]
+    offset = calibration.calibrated_skew(zero, 64, TAU)
+    assert offset == pytest.approx(37.5e-12, abs=1e-16)
+    assert calibration.calibrated_skew(inserted, 96, TAU) == pytest.approx(250e-12, abs=1e-16)
+    assert calibration.zeroed_skew(inserted, 96, zero, 64, TAU) == pytest.approx(212.5e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("zero, zero_cycles", [([], 0), (None, 0), ([], 96), ([0] * 7, 0)])
+def test_a_missing_zero_record_is_refused(zero, zero_cycles):
+    with pytest.raises(ValueError):
+        calibration.zeroed_skew([48] * 7, 96, zero, zero_cycles, TAU)
+
+
+@pytest.mark.parametrize("zero, zero_cycles", [([1] * 7, 95), ([1] * 7, -96), ([97] + [0] * 6, 96),
+                                               ([-1] + [0] * 6, 96), ([1] * 6, 96), ([1] * 8, 96)])
+def test_bad_zero_records_are_refused(zero, zero_cycles):
+    with pytest.raises(ValueError):
+        calibration.zeroed_skew([48] * 7, 96, zero, zero_cycles, TAU)
+
+
+@pytest.mark.parametrize("inserted, cycles", [([1] * 7, 95), ([1] * 6, 96), ([97] + [0] * 6, 96)])
+def test_bad_conversion_records_are_refused_with_a_zero_step(inserted, cycles):
+    with pytest.raises(ValueError):
+        calibration.zeroed_skew(inserted, cycles, [48] * 7, 96, TAU)
+
+
+def test_zero_step_refuses_a_short_delay_list():
+    with pytest.raises(ValueError):
+        calibration.zeroed_skew([48] * 7, 96, [48] * 7, 96, TAU[:6])

@@ -3,9 +3,11 @@
 ------------------------------------------------------------------- -->
 # ALLOT design notes
 
-Each note records a failure met while the first transistor circuit was built,
-its cause and the fix now in the circuit. Figures name the bench and corner
-that gave them. All are schematic figures.
+Each note records a failure met while the circuit was built, its cause and
+the fix now in the circuit. Figures name the bench and corner that gave them.
+Sections 1 to 5 come from the first transistor circuit and are schematic
+figures. Section 6 onwards comes from this release, where the delay line is
+drawn and every allot.toml bench simulates its extracted netlist.
 
 ## 1. Delay line
 
@@ -190,3 +192,69 @@ is 1.93 ns at typ and 2.97 ns at slow_cold, so the PFD pulses end by about
 which still opens the quiet-line latch before the next rising edge. The loop
 rows hold at every corner with this timing (loop), but the margin to the
 strobe at 5 ns is smaller than planned.
+
+## 6. Flash and integrator
+
+6.1 **Flash decided by the common mode of its inputs.** With seven
+four-input StrongARM latches straight on the op-amp outputs, each strobe
+pulled both outputs down by 0.25 to 0.3 V and each reset lifted them to about
+1.4 V. The signal pair of every quad sat near cut-off at the decision, so the
+quads compared their ladder taps. In a scratch testbench of the pump,
+integrator and flash driven through a staircase of ±4 V_LSB, the old flash
+missed 16 of 34 decisions at typ and held codes 3 and 4 over the whole swing.
+Each comparator now has a static four-input preamplifier (20 uA tail, rppd
+loads), and the latch sits on the preamplifier outputs. The same testbench
+gives no decision outside the 20 mV band at any of the four corners, and the
+kick on OUTP - OUTN within 1 ns of the strobe is at most 18 mV at full scale.
+
+6.2 **Output common mode 11 to 31 mV above VCM.** The CMFB error pair of
+1/1 um ran in strong inversion, so its tail sat 0.14 V below the main tail,
+and the 4:1 current ratio between them failed by about 5%. The CMFB made up
+the difference with a common-mode error of 16 mV at typ and 31 mV at
+slow_hot (integrator_ac, op point). An outer comparator compares OUTP with
+its tap alone at its threshold, so this error moved thresholds 5 to 7 by as
+much again, and the preamplified flash still missed 7 to 9 decisions at the
+slow corners. The pair is now 6/1 um, at the main pair's current density, and
+the common-mode error is 1 to 3 mV. Its gm rose fourfold, which took the
+common-mode phase margin to 41 degrees at fast_cold, so a 180 um rppd from
+the sense node to VCM takes the common-mode loop gain down again. The margin
+is 54.8 degrees at fast_cold with the flash as load (integrator_ac).
+
+6.3 **Preamplifier gain of 1.4.** Inputs of 6/0.6 um at 10 uA ran in strong
+inversion (gm/I of about 8 V^-1), and comparator 7 had an offset sigma of
+11.2 mV over 30 samples, most of it the latch's. Inputs of 20/0.25 um
+(W/L = 80), latch inputs of 4/0.5 um and cross-coupled devices of 4/0.25 and
+3/0.25 um give 7.1 mV (comparator_offset, typ). The decision takes 424 to
+470 ps at typ for 1 mV.
+
+6.4 **Offset bench read the latch's memory.** The latch kicks the
+preamplifier outputs by about -0.2 V at the strobe and +0.4 V at reset, and
+they recover with a time constant of about 0.7 ns. The bench strobed every
+4 ns, so a decision depended on the previous one by more than the 1 mV of
+its decision-time test, which then found no decision in 12 of 30 samples.
+The bench now strobes at 100 MHz as the converter does, and finds the
+threshold by twelve halvings from reset instead of with slow ramps, which
+also cut its time from 47 s to 10 s a sample.
+
+## 7. Simulation settings and time
+
+7.1 **Integrator charge lost at reltol = 2e-3.** At reltol = 2e-3 a 12-cycle
+loop run at +300 ps held OUTP - OUTN between 160 and 164 mV while the code
+stayed 6, where each cycle must move it by -47 or +12 mV. The pump charge was
+not integrated. Every whole-circuit deck keeps reltol = 1e-3.
+
+7.2 **Options that cost nothing.** On the same 12-cycle run, KLU and
+vntol = 1e-5 with abstol = 1e-10 each cut the CPU time by about 10% with
+identical time points and codes. About 90% of the time is device evaluation,
+at 4.7 Newton iterations a time point (ngspice rusage).
+
+7.3 **Operating points by source stepping.** The ring_line operating point
+fails dynamic and true gmin stepping: the rppd model of the delay-cell loads
+warns that its terminal voltages pass vmax during the gmin steps, and the
+Newton iteration diverges. Source stepping then converges. The benches
+already run a settling cycle before any figure is taken.
+
+7.4 **ring_line step.** Gear with a 5 ps step took 230 s at typ. The
+trapezoidal method with a 10 ps step takes 112 s and moves tau_error_pct
+from 0.553% to 0.686% and the step spread from 0.45% to 0.67%. A 20 ps step
+with gear moved them to 1.12% and 1.81%, too much of the 3% row.
