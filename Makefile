@@ -40,6 +40,30 @@ sweep-%:
 	signoff sim signoff/allot.toml accuracy --corner $* --at skew=$(SWEEP_$*) --out build/sweep/$* \
 	    > build/sweep/accuracy-$*.log
 
+# block benches at the crossing corners, then fixed-seed mismatch, outside CI.
+# The runs go one after another on three cores, and each leaves its log and
+# CPU time beside its own folder in build/extra.
+EXTRA         := build/extra
+CROSSINGS     := cross_ff_hot_low cross_ss_cold_bcs cross_ff_cold_wcs
+CROSS_BENCHES := ring_line integrator_ac comparator_offset pfd charge_pump
+EXTRA_RUN      = /usr/bin/time -f "$(1): %U s user, %S s system, %e s wall" -o $(EXTRA)/$(1).time \
+                 signoff sim $(2) -j 3 --out $(EXTRA)/$(1) > $(EXTRA)/$(1).log || exit 1
+
+.PHONY: extra
+
+extra: gds
+	@mkdir -p $(EXTRA)
+	@for corner in $(CROSSINGS); do \
+	    for bench in $(CROSS_BENCHES); do \
+	        echo "== $$corner $$bench"; \
+	        $(call EXTRA_RUN,$$corner.$$bench,sweeps/crossings.toml $$bench --corner $$corner --samples 0); \
+	    done; \
+	done
+	$(call EXTRA_RUN,mismatch.charge_pump,sweeps/mismatch.toml charge_pump --corner typ)
+	$(call EXTRA_RUN,mismatch.opamp_offset,sweeps/mismatch.toml opamp_offset --corner typ)
+	$(call EXTRA_RUN,mismatch.ring_line,sweeps/mismatch.toml ring_line --corner typ)
+	$(call EXTRA_RUN,slow_cold.comparator_offset,signoff/allot.toml comparator_offset --corner slow_cold)
+
 # one bench at one corner, e.g. make bench BENCH=ring_line CORNER=slow_cold
 bench:
 	signoff sim signoff/allot.toml $(BENCH) --corner $(CORNER)

@@ -13,7 +13,7 @@ ZERO, conversion is counted from the first rising edge after CAL falls.
 import numpy as np
 
 from allot import calibration
-from allot.waves import crossings, high_windows, level_at, peak_magnitude, time_mean
+from allot.waves import crossings, high_windows, level_at, time_mean
 
 SETTLING_CYCLES = 16
 MEASURED_CYCLES = 96
@@ -183,11 +183,14 @@ def flash_check(record, edges, band=FLASH_BAND):
 
     errors counts the cycles in which some sampled THERM_k lies on the wrong
     side of its threshold, at the strobe, by more than band.  peak is the
-    largest |OUTP - OUTN| (V) and worst the largest disagreement (V), inside the
-    band or not.
+    largest |OUTP - OUTN| (V) at the strobes and worst the largest
+    disagreement (V), inside the band or not.
     """
     strobes = strobe_times(record, edges)
     integrator = record[OUTP] - record[OUTN]
+    span = (record.time >= strobes[0]) & (record.time <= edges[-1])
+    if not np.all(np.isfinite(integrator[span])):
+        raise ValueError("the integrator output is not a number inside the measured cycles")
     held = level_at(record.time, integrator, strobes)
     lsb = level_at(record.time, record[VREFP] - record[VREFN], strobes) / 4
     if not (np.all(np.isfinite(held)) and np.all(np.isfinite(lsb))):
@@ -202,5 +205,4 @@ def flash_check(record, edges, band=FLASH_BAND):
     past = np.clip(past, 0, None)
     errors = int(np.count_nonzero(np.any(past > band, axis=1)))
 
-    peak = peak_magnitude(record.time, integrator, edges[0], edges[-1] + cycle_period(edges))
-    return errors, peak, float(past.max())
+    return errors, float(np.abs(held).max()), float(past.max())

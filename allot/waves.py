@@ -80,17 +80,6 @@ def time_mean(time, values, start, end):
     return float(np.trapezoid(values[window], time[window]) / span)
 
 
-def peak_magnitude(time, values, start, end):
-    """Largest |values| over [start, end], the window ends interpolated."""
-    window = (time >= start) & (time <= end)
-    if np.count_nonzero(window) < 2:
-        raise ValueError(f"window {start:.4e} to {end:.4e} s holds fewer than two points")
-    inside = np.concatenate([values[window], level_at(time, values, [start, end])])
-    if not np.all(np.isfinite(inside)):
-        raise ValueError(f"window {start:.4e} to {end:.4e} s holds a value that is not a number")
-    return float(np.abs(inside).max())
-
-
 def high_windows(time, values, level):
     """(start, end) pairs of the intervals in which values stay above level."""
     starts = list(crossings(time, values, level, rising=True))

@@ -79,8 +79,10 @@ Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
+* trtol = 2 for the ring periods, which read 5% long inside the converter
+* with the default trtol; the cap only matters where the circuit is quiet.
 .options method=trap reltol=1e-3 trtol=2 vntol=1e-5 abstol=1e-10 klu
-.tran 20p {tstop} 0 50p
+.tran 100p {tstop} 0 500p
 .save v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm)
 +     v(xdut.outp) v(xdut.outn)
 +     v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7)

@@ -45,6 +45,9 @@ Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
+* The default trtol and a 500 ps cap are enough for the codes. reltol
+* stays at 1e-3, because at 2e-3 the pump charge was lost and the
+* integrator stood still while the code repeated.
 .options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
 .tran 100p {tstop} 0 500p
 .save v(vdd) v(clka) v(cal) v(xdut.cka_d) v(xdut.sump) v(xdut.sumn) v(vcm)

@@ -4,27 +4,12 @@
 
 .subckt ref_line IN OUT VDD VSS
 
-* dummy input mux, always on IN
-XNC  CALB  VSS     VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XPC  CALB  VSS     VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XIN  IN VSS VSS CALB L0 VDD VSS tg_mux
-
-* stages, 1 to 3 inserted, 4 alternating, 5 to 7 bypassed
-XS1 L0 VDD  L1 VDD VSS ref_line_stage
-XS2 L1 VDD  L2 VDD VSS ref_line_stage
-XS3 L2 VDD  L3 VDD VSS ref_line_stage
-XS4 L3 SEL4 L4 VDD VSS ref_line_stage
-XS5 L4 VSS  L5 VDD VSS ref_line_stage
-XS6 L5 VSS  L6 VDD VSS ref_line_stage
-XS7 L6 VSS  L7 VDD VSS ref_line_stage
-
-* output buffer, as in delay_line
-XNB  LB    L7      VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XPB  LB    L7      VDD  VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
-XNO  OUT   LB      VSS  VSS sg13_lv_nmos w=2u    l=0.13u ng=1 m=1 ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XPO  OUT   LB      VDD  VDD sg13_lv_pmos w=3u    l=0.13u ng=1 m=1 ad=1.02p  as=1.02p  pd=6.68u ps=6.68u
-XNT  TAP   LB      VSS  VSS sg13_lv_nmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XPT  TAP   LB      VDD  VDD sg13_lv_pmos w=1.5u  l=0.13u ng=1 m=1 ad=0.51p  as=0.51p  pd=3.68u ps=3.68u
+* the line itself, the drawn delay_line with fixed selects
+* Stages 1 to 3 inserted, 4 alternating, 5 to 7 bypassed. Being the same
+* block as the converting line, drawn and extracted alike, its fixed part
+* and its cells track that line's. A schematic copy left 0.44 code of
+* offset at zero skew once the converting line was extracted.
+XLINE IN VSS VSS VSS VSS SEL4 VDD VDD VDD VSS OUT TAP VDD VSS delay_line
 
 * TAP load equal to the ring_return input, reused as the toggle clock
 XNK  CK    TAP     VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
@@ -39,18 +24,6 @@ XT CK SEL4 VDD VSS ref_line_toggle
 XQL OUT QLOAD VDD VSS delay_cell
 
 .ends ref_line
-
-*----------------------------------------------------------------------
-* One stage, drawn as delay_line's
-*----------------------------------------------------------------------
-.subckt ref_line_stage IN SEL OUT VDD VSS
-XNS  SELB  SEL     VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XPS  SELB  SEL     VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XD  IN  CELL VDD VSS delay_cell
-XM  IN  CELL SEL SELB OUT VDD VSS tg_mux
-* wire estimate, stage to stage
-CwOUT OUT VSS 2f
-.ends ref_line_stage
 
 *----------------------------------------------------------------------
 * Toggle flip-flop, static master-slave, Q changes on the rising CK

@@ -100,6 +100,15 @@ def test_peak_is_the_largest_excursion_of_either_sign(first, second):
     assert peak == pytest.approx(0.31, abs=1e-9)
 
 
+def test_peak_is_taken_at_the_strobes_only():
+    # a pump pulse between strobes swings the outputs but is not the peak
+    values = sweep()
+    record = converter_record(decided(values), integrator=values)
+    edges = converter.conversion_edges(record)
+    kick(record, edges[30] + 1e-9, edges[30] + 2e-9, 0.5)
+    assert flash(record)[1] == pytest.approx(0.28, abs=1e-9)
+
+
 # strobe timing
 def test_disturbance_after_the_strobe_is_no_error():
     values = sweep()

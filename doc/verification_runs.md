@@ -1,0 +1,159 @@
+<!-- ------------------------------------------------------------------
+  verification_runs.md  block runs at corner crossings and mismatch
+------------------------------------------------------------------- -->
+# ALLOT verification runs outside CI
+
+The sign-off corners of ALLOT pair the slow process with low supply and the
+worst-case passives, and the fast process with high supply, cold and the
+best-case passives. The runs below take each block's shortest bench to the
+crossings that the specification's range of 1.08 to 1.32 V and -20 to 105 C
+also allows, and run the matching-sensitive blocks under fixed-seed mismatch
+at the typical corner. They are too long for CI and are made by `make extra`,
+which writes every run to its own folder in build/extra with its log and its
+CPU time.
+
+Every figure comes from the schematic, except those of ring_line, which
+simulates the delay line extracted for capacitance from
+build/gds/delay_line.gds (built by `make gds`), as signoff/allot.toml does.
+
+## 1. Crossing corners
+
+The three crossing corners are defined in sweeps/crossings.toml. The bias
+current follows the rppd corner of the host chip, so ibias_scale goes with
+the process as in the locked corners.
+
+| Corner | Process | VDD (V) | Temperature (C) | res, cap, hbt | ibias_scale |
+|---|---|---|---|---|---|
+| cross_ff_hot_low  | ff | 1.08 | 105 | bcs | 1.1 |
+| cross_ss_cold_bcs | ss | 1.08 | -20 | bcs | 0.9 |
+| cross_ff_cold_wcs | ff | 1.32 | -20 | wcs | 1.1 |
+
+## 2. Crossing results
+
+Each bench was run once at each corner, without mismatch, by
+
+    signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0 -j 3 --out build/extra/CORNER.BENCH
+
+The option `--samples 0` leaves out the 30-sample comparator_offset row, so
+the comparator bench gives its nominal offset and decision time. Limits are
+those of signoff/allot.limits.toml and signoff/allot.toml. The comparator
+decision time has no row there and is held to its block budget of 0.8 ns for
+1 mV (ALLOT architecture, section 3) by a row of sweeps/crossings.toml. The
+charge pump has no row, and its UP/DN budget is 2 %.
+
+The table gives every figure at the three crossings.
+
+| Block | Bench | Figure | Limit | cross_ff_hot_low | cross_ss_cold_bcs | cross_ff_cold_wcs | Status |
+|---|---|---|---|---|---|---|---|
+| delay_line  | ring_line         | tau_error_pct (tau_ring_match) | <= 3 %       | 1.17   | 0.58   | 0.23   | met |
+| delay_line  | ring_line         | tau_min_ps (tau_min)           | >= 95 ps     | 130.1  | 188.7  | 126.5  | met |
+| delay_line  | ring_line         | ring_max_mhz (ring_max_freq)   | <= 1000 MHz  | 457.2  | 277.4  | 685.3  | met |
+| opamp       | integrator_ac     | pm_deg (opamp_pm_slow)         | >= 55 deg    | 63.8   | 61.5   | 75.1   | met |
+| opamp       | integrator_ac     | pm_deg (opamp_stable)          | >= 45 deg    | 63.8   | 61.5   | 75.1   | met |
+| opamp       | integrator_ac     | cmfb_pm_deg (cmfb_stable)      | >= 45 deg    | 56.5   | 53.2   | 65.7   | met |
+| comparator  | comparator_offset | offset_mv, nominal             | none         | 0.090  | -0.014 | 0.082  | no row |
+| comparator  | comparator_offset | decision_ps                    | <= 800 ps    | 553.0  | 736.8  | 289.7  | met |
+| pfd         | pfd               | recovery_cycles (pfd_recovery) | <= 1 cycle   | 0      | 0      | 0      | met |
+| pfd         | pfd               | reset_ps (pfd_reset_window)    | 130 to 300 ps | 191.3 | 250.0  | 172.6  | met |
+| pfd         | pfd               | up_ns_early (pfd_early_clkb)   | <= 0.5 ns    | 0.195  | 0.259  | 0.182  | met |
+| pfd         | pfd               | gain (pfd_gain)                | 0.95 to 1.05 | 1.014  | 1.009  | 0.997  | met |
+| pfd         | pfd               | skew_upb_ps (pfd_output_skew)  | <= 10 ps     | 3.10   | 3.97   | 1.54   | met |
+| charge_pump | charge_pump       | iup_ua                         | none         | 47.53  | 33.73  | 53.91  | no row |
+| charge_pump | charge_pump       | idn_ua                         | none         | 47.54  | 33.74  | 53.92  | no row |
+| charge_pump | charge_pump       | mismatch_pct                   | none         | -0.021 | -0.025 | -0.021 | no row, within 2 % |
+
+Every block works at every crossing and meets every row. The smallest
+margins are the comparator decision at cross_ss_cold_bcs (737 ps against
+800 ps) and the common-mode phase margin at cross_ss_cold_bcs (53.2 degrees
+against 45). The pump current spans 33.7 to 53.9 uA against the nominal
+40 uA, so the loop gain per tau spreads by the same ratio.
+
+The integrator_ac runs also print figures that no row holds. At
+cross_ff_hot_low the differential leak time constant is 5.6 us, close to the
+5 us that the integrator needs at every corner, and the open-loop gain is
+50.4 dB. The other two crossings give 8.8 and 27.8 us and 54.6 and 61.3 dB.
+
+## 3. Mismatch results
+
+The mismatch runs use the kit's mismatch models at the typical corner (tt,
+1.2 V, 27 C) with the fixed seeds 1 to N that signoff sets, N being the
+number of samples. The rows are in sweeps/mismatch.toml, and the commands
+were
+
+    signoff sim sweeps/mismatch.toml charge_pump --corner typ -j 3 --out build/extra/mismatch.charge_pump
+    signoff sim sweeps/mismatch.toml opamp_offset --corner typ -j 3 --out build/extra/mismatch.opamp_offset
+    signoff sim sweeps/mismatch.toml ring_line --corner typ -j 3 --out build/extra/mismatch.ring_line
+    signoff sim signoff/allot.toml comparator_offset --corner slow_cold -j 3 --out build/extra/slow_cold.comparator_offset
+
+The last one runs the project row comparator_offset_slow of
+signoff/allot.toml at slow_cold (ss, 1.08 V, -20 C, wcs passives). Sigma is
+the sample standard deviation, and worst is the sample farthest from zero,
+or from the limit where a row sets one.
+
+The table gives the statistics of every mismatch run.
+
+| Figure | Samples | Mean | Sigma | Worst | Limit |
+|---|---|---|---|---|---|
+| charge_pump mismatch_pct (%) | 30 | 0.17 | 0.86 | 1.82 | none (budget 2) |
+| charge_pump iup_ua | 30 | 43.47 | 2.30 | 39.06 to 48.35 | none |
+| opamp_offset offset_mv | 30 | 0.18 | 1.56 | -3.34 | none |
+| opamp_offset skew_ps | 30 | -0.23 | 2.00 | 4.26 | none |
+| ring_line tau_error_pct (%) | 8 | RING_ERR_MEAN | RING_ERR_SIGMA | RING_ERR_WORST | <= 3 every sample |
+| ring_line tau_min_ps | 8 | RING_MIN_MEAN | RING_MIN_SIGMA | RING_MIN_WORST | >= 95 every sample |
+| comparator_offset offset_mv, slow_cold | 30 | CMP_MEAN | CMP_SIGMA | CMP_WORST | sigma <= 10 |
+| comparator_offset decision_ps, slow_cold | 30 | DEC_MEAN | DEC_SIGMA | DEC_RANGE | none (budget 800) |
+
+### 3.1 Op-amp offset as apparent skew
+
+The op-amp offset bench (benches/opamp_offset.sp) closes the op-amp in unity
+feedback with its integrator network attached, each output tied to the
+summing node that its C_int feeds back to. The summing nodes then sit at
+-V_os differential, as they do on average in the converter, and zero-volt
+sources read the DC current that each 100 kohm path to VCM draws. The pump
+must supply that current on average. Its per-side differential part
+I_os = (I_P - I_N)/2 is printed as offset_na, and the apparent skew is the
+UP-minus-DN time per cycle that supplies it,
+
+    skew_ps = I_os x 10 ns / 40 uA
+
+Over the 30 samples I_os is 5.1 nA per mV of offset on average (a path
+resistance of 92 to 104 kohm, 97.9 kohm mean, read as V_os / 2 I_os), and a
+straight-line fit of skew_ps against offset_mv gives -1.28 ps per mV. The
+sign is negative because a positive offset draws current from SUMP, which DN
+pulses must replace. Note that each side sees V_os/2, not V_os, which is what
+gives about 1.25 ps per mV at 100 kohm. The zero step removes this offset
+together with the other static ones.
+
+The same runs show the output common mode 0.2 mV from VCM on average with a
+sigma of 11.3 mV (worst 26.7 mV), from the mismatch of the CMFB sense and
+its error pair. No row holds it.
+
+## 4. CPU time
+
+The table gives the CPU time (user plus system) of every run, from
+build/extra/NAME.time. Each run used three cores at most, one thread per
+ngspice, while other simulations shared the machine.
+
+| Run | CPU time (s) | Wall time (s) |
+|---|---|---|
+| cross_ff_hot_low.ring_line          | 234.6 | 235.2 |
+| cross_ff_hot_low.integrator_ac      |  17.4 |  17.2 |
+| cross_ff_hot_low.comparator_offset  |  12.6 |  12.5 |
+| cross_ff_hot_low.pfd                |  86.6 |  86.5 |
+| cross_ff_hot_low.charge_pump        |   3.5 |   3.2 |
+| cross_ss_cold_bcs.ring_line         | 236.4 | 237.0 |
+| cross_ss_cold_bcs.integrator_ac     |  32.3 |  32.0 |
+| cross_ss_cold_bcs.comparator_offset |  10.0 |   9.7 |
+| cross_ss_cold_bcs.pfd               |  78.2 |  77.7 |
+| cross_ss_cold_bcs.charge_pump       |   3.5 |   3.3 |
+| cross_ff_cold_wcs.ring_line         | 250.0 | 255.9 |
+| cross_ff_cold_wcs.integrator_ac     |  36.7 |  38.5 |
+| cross_ff_cold_wcs.comparator_offset |  16.5 |  16.5 |
+| cross_ff_cold_wcs.pfd               | 111.6 | 113.3 |
+| cross_ff_cold_wcs.charge_pump       |   4.2 |   3.7 |
+| mismatch.charge_pump                |  64.5 |  23.7 |
+| mismatch.opamp_offset               | 192.4 |  66.4 |
+| mismatch.ring_line                  | RING_CPU | RING_WALL |
+| slow_cold.comparator_offset         | CMP_CPU | CMP_WALL |
+
+The whole of `make extra` took TOTAL_CPU CPU-minutes.
