@@ -42,17 +42,19 @@ sweep-%:
 
 # block benches at the crossing corners, then fixed-seed mismatch, outside CI.
 # The runs go one after another on three cores, and each leaves its log and
-# CPU time beside its own folder in build/extra.
+# CPU time beside its own folder in build/extra. A failed run is listed in
+# build/extra/failed and the others still run, so every result is recorded.
 EXTRA         := build/extra
 CROSSINGS     := cross_ff_hot_low cross_ss_cold_bcs cross_ff_cold_wcs
 CROSS_BENCHES := ring_line integrator_ac comparator_offset pfd charge_pump
 EXTRA_RUN      = /usr/bin/time -f "$(1): %U s user, %S s system, %e s wall" -o $(EXTRA)/$(1).time \
-                 signoff sim $(2) -j 3 --out $(EXTRA)/$(1) > $(EXTRA)/$(1).log || exit 1
+                 signoff sim $(2) -j 3 --out $(EXTRA)/$(1) > $(EXTRA)/$(1).log || echo $(1) >> $(EXTRA)/failed
 
 .PHONY: extra
 
 extra: gds
 	@mkdir -p $(EXTRA)
+	@rm -f $(EXTRA)/failed
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSS_BENCHES); do \
 	        echo "== $$corner $$bench"; \
@@ -63,6 +65,7 @@ extra: gds
 	$(call EXTRA_RUN,mismatch.opamp_offset,sweeps/mismatch.toml opamp_offset --corner typ)
 	$(call EXTRA_RUN,mismatch.ring_line,sweeps/mismatch.toml ring_line --corner typ)
 	$(call EXTRA_RUN,slow_cold.comparator_offset,signoff/allot.toml comparator_offset --corner slow_cold)
+	@if [ -s $(EXTRA)/failed ]; then echo "runs with failures:"; cat $(EXTRA)/failed; exit 1; fi
 
 # one bench at one corner, e.g. make bench BENCH=ring_line CORNER=slow_cold
 bench:

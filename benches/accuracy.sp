@@ -79,9 +79,8 @@ Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-* trtol = 2 for the ring periods, which read 5% long inside the converter
-* with the default trtol; the cap only matters where the circuit is quiet.
-.options method=trap reltol=1e-3 trtol=2 vntol=1e-5 abstol=1e-10 klu
+* trtol = 2 for the ring periods and the line delays, as in loop
+.options method=trap reltol=1e-3 trtol=2 klu
 .tran 100p {tstop} 0 500p
 .save v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm)
 +     v(xdut.outp) v(xdut.outn)

@@ -12,8 +12,6 @@ comparator offset and decision time
 .param th     = 0.24
 * differential input about th (V)
 .param x      = 0
-* square-wave overdrive for the decision time (V differential)
-.param od     = 0
 
 *----------------------------------------------------------------------
 * Supplies and references
@@ -25,10 +23,10 @@ Rrefp  refp_s vrefp  50
 Rrefn  refn_s vrefn  50
 
 *----------------------------------------------------------------------
-* Inputs around VCM, level plus square wave, 50 ohm
+* Inputs around VCM, 50 ohm
 *----------------------------------------------------------------------
-Vps    inp_s  0      pulse({0.6+(th+x+od/2)/2} {0.6+(th+x-od/2)/2} 10n 50p 50p 9.95n 20n)
-Vns    inn_s  0      pulse({0.6-(th+x+od/2)/2} {0.6-(th+x-od/2)/2} 10n 50p 50p 9.95n 20n)
+Vps    inp_s  0      {0.6+(th+x)/2}
+Vns    inn_s  0      {0.6-(th+x)/2}
 Rinp   inp_s  inp    50
 Rinn   inn_s  inn    50
 
@@ -53,7 +51,7 @@ Cq     q      0      5f
 Cqb    qb     0      5f
 
 .control
-save v(vdd) v(clk) v(q) v(t7) v(t1) v(inp_s) v(inn_s)
+save v(vdd) v(clk) v(q) v(t7) v(t1) v(inp_s) v(inn_s) v(xcmp.ol) v(xcmp.or)
 
 *----------------------------------------------------------------------
 * Threshold search
@@ -94,31 +92,46 @@ set offm = $&offm
 *----------------------------------------------------------------------
 * Decision time, 1 mV either side of the threshold
 *----------------------------------------------------------------------
-alterparam x = $xflip
-alterparam od = 2m
-reset
-tran 10p 40n
-let vh  = v(vdd)[0]/2
-let tcr = -1
-let tqr = -1
-let tcf = -1
-let tqf = -1
-meas tran tcr when v(clk)=vh rise=1 from=21n
-meas tran tqr when v(q)=vh rise=1 from=21n
-meas tran tcf when v(clk)=vh rise=1 from=31n
-meas tran tqf when v(q)=vh fall=1 from=31n
+* Taken from reset on the latch nodes, OL for a high decision and OR for
+* a low one. Strobed back to back at 100 MHz, the preamplifier still holds
+* 1 to 1.5 mV of the last decision at slow_cold, so a square wave of
+* +-1 mV may never flip the output there.
 set failed = 0
-if tqr < 0
+
+* high decision, OL falls
+let xd = $xflip + 1m
+set xd = $&xd
+alterparam x = $xd
+reset
+tran 10p 6.5n
+let vh = v(vdd)[0]/2
+let tc = -1
+let tq = -1
+meas tran tc when v(clk)=vh rise=1
+meas tran tq when v(xcmp.ol)=vh fall=1 from=$&tc
+if tq < tc
   set failed = 1
 end
-if tqf < 0
+let dhigh = (tq - tc)*1e12
+set dhigh = $&dhigh
+
+* low decision, OR falls
+let xd = $xflip - 1m
+set xd = $&xd
+alterparam x = $xd
+reset
+tran 10p 6.5n
+let vh = v(vdd)[0]/2
+let tc = -1
+let tq = -1
+meas tran tc when v(clk)=vh rise=1
+meas tran tq when v(xcmp.or)=vh fall=1 from=$&tc
+if tq < tc
   set failed = 1
 end
-let drise = (tqr - tcr)*1e12
-let dfall = (tqf - tcf)*1e12
-let dec = drise
-if dfall > drise
-  let dec = dfall
+let dec = (tq - tc)*1e12
+if $dhigh > dec
+  let dec = $dhigh
 end
 
 if $failed > 0

@@ -45,10 +45,12 @@ Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-* The default trtol and a 500 ps cap are enough for the codes. reltol
-* stays at 1e-3, because at 2e-3 the pump charge was lost and the
-* integrator stood still while the code repeated.
-.options method=trap reltol=1e-3 vntol=1e-5 abstol=1e-10 klu
+* trtol = 2 holds the line delays. With the default trtol the delay of a
+* given code scattered by 20 ps from cycle to cycle and the steps by up to
+* 85 ps, while the codes still looked plausible. reltol stays at 1e-3,
+* because at 2e-3 the pump charge was lost. The cap only matters where the
+* circuit is quiet.
+.options method=trap reltol=1e-3 trtol=2 klu
 .tran 100p {tstop} 0 500p
 .save v(vdd) v(clka) v(cal) v(xdut.cka_d) v(xdut.sump) v(xdut.sumn) v(vcm)
 +     v(xdut.outp) v(xdut.outn) v(vrefp) v(vrefn)

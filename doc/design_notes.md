@@ -229,12 +229,25 @@ inversion (gm/I of about 8 V^-1), and comparator 7 had an offset sigma of
 
 6.4 **Offset bench read the latch's memory.** The latch kicks the
 preamplifier outputs by about -0.2 V at the strobe and +0.4 V at reset, and
-they recover with a time constant of about 0.7 ns. The bench strobed every
-4 ns, so a decision depended on the previous one by more than the 1 mV of
-its decision-time test, which then found no decision in 12 of 30 samples.
-The bench now strobes at 100 MHz as the converter does, and finds the
-threshold by twelve halvings from reset instead of with slow ramps, which
-also cut its time from 47 s to 10 s a sample.
+they recover with a time constant of about 0.7 ns at typ. Strobed every
+4 ns, the comparator's threshold depended on its last decision by more than
+the 1 mV of the bench's decision-time test, which then found no decision in
+12 of 30 samples. At the converter's 100 MHz the memory is 1 to 1.5 mV at
+slow_cold, where a square wave of 1 mV either side still failed in 3 of 30
+samples. The bench now finds the threshold by twelve halvings, each strobe
+from reset, and takes the decision time from reset on the latch nodes. Its
+time fell from 47 s to 10 s a sample. The memory stays small against the
+20 mV band of the flash check.
+
+6.5 **Zero-skew offset of 0.44 code once the line was drawn.** With the
+converting line extracted and the reference line still a schematic copy,
+loop at typ and 0 ps read a code offset of +0.44 (the row allows 0.5). The
+extracted line has a fixed part 48 ps shorter and cells 8 ps longer than the
+schematic (ring_line, typ), because the extracted devices carry no built-in
+overlap estimate and the drawn wiring is lighter on the bypass path. The
+reference line is now a second instance of the drawn delay_line with its
+selects tied, so both lines are the same extracted netlist, and the offset at
+0 ps is +0.02 code (loop, typ).
 
 ## 7. Simulation settings and time
 
@@ -243,18 +256,33 @@ loop run at +300 ps held OUTP - OUTN between 160 and 164 mV while the code
 stayed 6, where each cycle must move it by -47 or +12 mV. The pump charge was
 not integrated. Every whole-circuit deck keeps reltol = 1e-3.
 
-7.2 **Options that cost nothing.** On the same 12-cycle run, KLU and
-vntol = 1e-5 with abstol = 1e-10 each cut the CPU time by about 10% with
-identical time points and codes. About 90% of the time is device evaluation,
+7.2 **Line delays wrong by up to 85 ps with the default trtol.** With the
+default trtol and a 500 ps cap every sign row passed at every corner, but
+the delay from CLKA to the delayed CLKA for one code scattered by 10 to
+55 ps from cycle to cycle, and the step from code 3 to code 4 read 272 to
+300 ps at slow_cold against 215 ps for the drawn line (loop records, read
+edge by edge). At slow_hot the code offsets at -300 and +300 ps came out as
+-1.25 and +1.84, where 1.5 was due. A 24-cycle run at slow_cold with
+trtol = 2 gives a scatter of 3 ps and a step of 210 ps, and trtol = 4 a
+scatter of 8 ps. The loop and accuracy decks now run with trtol = 2 and a
+500 ps cap. trtol = 3 with vntol = 1e-5 and abstol = 1e-10 stopped with
+"timestep too small" at node vcm during the supply ramp, so the tolerances
+other than trtol stay at their defaults.
+
+7.3 **Options that cost nothing.** On a 12-cycle loop run, KLU cut the CPU
+time by about 10% with identical time points and codes. vntol = 1e-5 with
+abstol = 1e-10 saved as much again, but is not used, as said in 7.2. About 90% of the time is device evaluation,
 at 4.7 Newton iterations a time point (ngspice rusage).
 
-7.3 **Operating points by source stepping.** The ring_line operating point
+7.4 **Operating points by source stepping.** The ring_line operating point
 fails dynamic and true gmin stepping: the rppd model of the delay-cell loads
 warns that its terminal voltages pass vmax during the gmin steps, and the
 Newton iteration diverges. Source stepping then converges. The benches
-already run a settling cycle before any figure is taken.
+already run a settling cycle before any figure is taken. The pfd operating
+point at typ converges by dynamic gmin stepping; its other corners were not
+traced.
 
-7.4 **ring_line step.** Gear with a 5 ps step took 230 s at typ. The
+7.5 **ring_line step.** Gear with a 5 ps step took 230 s at typ. The
 trapezoidal method with a 10 ps step takes 112 s and moves tau_error_pct
 from 0.553% to 0.686% and the step spread from 0.45% to 0.67%. A 20 ps step
 with gear moved them to 1.12% and 1.81%, too much of the 3% row.

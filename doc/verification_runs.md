@@ -15,6 +15,7 @@ CPU time.
 Every figure comes from the schematic, except those of ring_line, which
 simulates the delay line extracted for capacitance from
 build/gds/delay_line.gds (built by `make gds`), as signoff/allot.toml does.
+The circuits simulated are those of commit fdfe287.
 
 ## 1. Crossing corners
 
@@ -41,7 +42,8 @@ decision time has no row there and is held to its block budget of 0.8 ns for
 1 mV (ALLOT architecture, section 3) by a row of sweeps/crossings.toml. The
 charge pump has no row, and its UP/DN budget is 2 %.
 
-The table gives every figure at the three crossings.
+The table gives every figure at the three crossings. The ring_line figures
+come from the extracted line and all others from the schematic.
 
 | Block | Bench | Figure | Limit | cross_ff_hot_low | cross_ss_cold_bcs | cross_ff_cold_wcs | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,10 +89,11 @@ were
 
 The last one runs the project row comparator_offset_slow of
 signoff/allot.toml at slow_cold (ss, 1.08 V, -20 C, wcs passives). Sigma is
-the sample standard deviation, and worst is the sample farthest from zero,
-or from the limit where a row sets one.
+the sample standard deviation. Worst is the sample nearest its limit where a
+row sets one, and otherwise the sample farthest from zero.
 
-The table gives the statistics of every mismatch run.
+The table gives the statistics of every mismatch run. The ring_line figures
+come from the extracted line and all others from the schematic.
 
 | Figure | Samples | Mean | Sigma | Worst | Limit |
 |---|---|---|---|---|---|
@@ -98,12 +101,43 @@ The table gives the statistics of every mismatch run.
 | charge_pump iup_ua | 30 | 43.47 | 2.30 | 39.06 to 48.35 | none |
 | opamp_offset offset_mv | 30 | 0.18 | 1.56 | -3.34 | none |
 | opamp_offset skew_ps | 30 | -0.23 | 2.00 | 4.26 | none |
-| ring_line tau_error_pct (%) | 8 | RING_ERR_MEAN | RING_ERR_SIGMA | RING_ERR_WORST | <= 3 every sample |
-| ring_line tau_min_ps | 8 | RING_MIN_MEAN | RING_MIN_SIGMA | RING_MIN_WORST | >= 95 every sample |
-| comparator_offset offset_mv, slow_cold | 30 | CMP_MEAN | CMP_SIGMA | CMP_WORST | sigma <= 10 |
-| comparator_offset decision_ps, slow_cold | 30 | DEC_MEAN | DEC_SIGMA | DEC_RANGE | none (budget 800) |
+| ring_line tau_error_pct (%) | 8 | 1.31 | 0.46 | 2.08 | <= 3 every sample, met |
+| ring_line tau_min_ps | 8 | 141.7 | 0.61 | 140.7 | >= 95 every sample, met |
+| comparator_offset offset_mv, slow_cold, bench of fdfe287 | 27 of 30 | -0.94 | 5.99 | -14.97 | sigma <= 10, not measured |
+| comparator_offset decision_ps, slow_cold, bench of fdfe287 | 27 of 30 | 772 | 56 | 708 to 926 | none (budget 800) |
+| comparator_offset offset_mv, slow_cold, present bench | 30 | -1.27 | 6.07 | -14.97 | sigma <= 10, met |
 
-### 3.1 Op-amp offset as apparent skew
+The ring_line run also gives the nominal line at typ (tau_error_pct 0.43 %,
+tau_min_ps 144.2, ring_max_mhz 451.2). The pump mismatch stays inside its
+2 % budget in every sample.
+
+### 3.1 Comparator 7 at slow_cold
+
+With the bench of commit fdfe287 the row comparator_offset_slow was not
+measured. In 3 of the 30 samples (seeds 5, 16 and 20) the decision-time test,
+a square wave of 1 mV either side of the threshold strobed at 100 MHz, found
+no output transition, so the bench printed no figure. Run again from their
+folders with the square wave widened, the three samples stayed high from the
+first high decision on at 1 mV, and followed the input at 1.5 mV. After a
+high decision the next one is pulled high by 1 to 1.5 mV, because the
+preamplifier outputs have not recovered from the latch's kick by the next
+strobe, and that recovery is slowest at slow_cold. The decision times of that
+test, strobe to Q, were 708 to 926 ps, and those of the crossing table come
+from the same test.
+
+The bench now takes the decision time from reset, on the latch nodes (OL
+for a high decision, OR for a low one), like the threshold search. Run again
+with
+
+    signoff sim signoff/allot.toml comparator_offset --corner slow_cold -j 4 --out build/scratch_co
+
+every one of the 30 samples gives a figure, the offset sigma is 6.07 mV
+(limit 10 mV) and the decision takes 146 to 155 ps from the strobe to the
+latch node. The memory of 1 to 1.5 mV at the converter's strobe rate
+remains, and is small against the 20 mV band within which the loop bench
+holds every flash decision.
+
+### 3.2 Op-amp offset as apparent skew
 
 The op-amp offset bench (benches/opamp_offset.sp) closes the op-amp in unity
 feedback with its integrator network attached, each output tied to the
@@ -130,8 +164,8 @@ its error pair. No row holds it.
 
 ## 4. CPU time
 
-The table gives the CPU time (user plus system) of every run, from
-build/extra/NAME.time. Each run used three cores at most, one thread per
+The table gives the CPU time (user plus system, ngspice included) of every
+run, from build/extra/NAME.time. Each run used three cores at most, one thread per
 ngspice, while other simulations shared the machine.
 
 | Run | CPU time (s) | Wall time (s) |
@@ -153,7 +187,7 @@ ngspice, while other simulations shared the machine.
 | cross_ff_cold_wcs.charge_pump       |   4.2 |   3.7 |
 | mismatch.charge_pump                |  64.5 |  23.7 |
 | mismatch.opamp_offset               | 192.4 |  66.4 |
-| mismatch.ring_line                  | RING_CPU | RING_WALL |
-| slow_cold.comparator_offset         | CMP_CPU | CMP_WALL |
+| mismatch.ring_line                  | 2044.6 | 692.4 |
+| slow_cold.comparator_offset         | 371.4 | 129.0 |
 
-The whole of `make extra` took TOTAL_CPU CPU-minutes.
+The whole of `make extra` took 63 CPU-minutes and 34 minutes of wall time.
