@@ -182,11 +182,13 @@ The table gives each case with its state in this release.
      - A clean-clone CI run took 238 CPU-minutes, over the 180 that a
        2-core machine allows in 120 minutes.
      - blocking
-     - A time step chosen per bench, a threshold search in
+     - A time step chosen per bench, KLU, a threshold search in
        ``comparator_offset`` in place of input ramps, and a shorter
-       ``ring_line`` step.
+       ``ring_line`` step. Not met: the line delays need trtol = 2 in the
+       whole-converter decks (design notes 7.2), and the thirteen loop runs
+       alone take over 300 CPU-minutes.
      - The clean-clone run's CPU time, and the bench times in the design
-       notes.
+       notes. Listed in ``signoff/pending`` as ci_cpu_budget.
    * - Z4
      - A short counter gate cannot calibrate, because one count is about
        90 ps of tau_k with a four-cycle gate.
@@ -208,8 +210,9 @@ The table gives each case with its state in this release.
        fast_cold) have under 10% margin.
      - minor
      - The CMFB loop gain is taken down by a sense divider to VCM, which
-       gives 54.8 degrees at fast_cold. tau_min is held by the drawn line,
-       as recorded in the design notes.
+       gives 54.8 degrees at fast_cold. The drawn line has tau_min of
+       108.1 ps at fast_cold, 13.8% over the limit. pfd_reset_window keeps
+       8% at slow_cold, as recorded in the design notes.
      - The corner runs of CI.
    * - Z7
      - The flash decides by the common mode of its inputs. Each strobe pulls

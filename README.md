@@ -4,101 +4,145 @@ ALLOT is a self-calibrating 3-bit first-order sigma-delta time-to-digital
 converter on IHP SG13G2 at 1.2 V. It is the skew monitor of a DDR interface:
 it measures the skew between two 100 MHz clocks, CLKA and CLKB, and reports
 it as a thermometer code stream whose mean is (skew / tau) + 3.5, with
-tau = 136 ps at typical and full scale of +-3.5 tau. A ring-oscillator
-self-calibration measures every unit delay of the digital-to-time converter,
-and the host converts the code stream with those delays.
+tau = 144 ps at typical on the drawn line and full scale of +-3.5 tau. A
+ring-oscillator self-calibration measures every unit delay of the
+digital-to-time converter, a zero step measures every static offset of the
+loop, and the host converts the code stream with both.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices.
-This release is the first transistor circuit: the whole converter runs on
-transistors at every corner, while the real-number model, the control logic
-and the layout are not built yet.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices,
+and the delay line is drawn with the kit's PCells. The whole converter runs
+on transistors at every corner, with the extracted line in both the
+converting and the reference path. The real-number model, the control logic
+and the datasheet are not built yet.
 
 ## 1. Block diagram
 
 Each CLKA cycle the delay line delays CLKA by the number of cells that the
-last code selects, and the reference line delays CLKB by 3.5 cells. The PFD,
-charge pump and integrator turn the remaining time difference into charge,
-and the flash quantises it into the next code.
+last code selects, and the reference line, a second instance of the same
+drawn line, delays CLKB by 3.5 cells. The PFD, charge pump and integrator
+turn the remaining time difference into charge, and the flash quantises it
+into the next code.
 
 ```
- CLKA -> in mux -> delay_line (7 x delay_cell + tg_mux) -> CKA_D -+
-           ^ RING                ^ SEL[7:1]      | TAP           +-> pfd -> charge_pump -> integrator -> flash -> THERM[7:1]
-           +---- ring_return <-------------------+                |   UP/DN      40 uA         0.2 pF       7 x StrongARM
- CLKB -> in mux (dummy) -> ref_line (3 cells + cell 4 every other cycle) -> CKB_D
-                         dtc_select <- THERM[7:1], CAL_SEL[7:1], CAL; latch opens while the line is quiet
-                         pfd_clear  <- CLKA, CLKB, CAL; clears the PFD while both clocks are low or CAL is held
+ CLKA -+-> zero twin -> buffer -> delay_line (drawn) -> CKA_D -+
+       |                 SEL[7:1] ^        | TAP              +-> pfd -> charge_pump -> integrator -> flash -> THERM[7:1]
+       |         ring_return -----+--------+                  |   UP/DN     40 uA        0.2 pF      7 x preamplifier
+ CLKB -+-> zero mux -> buffer -> ref_line (drawn delay_line, 3 cells + cell 4 every other cycle) -> CKB_D     + StrongARM
+       ZERO high: CLKA into the reference path
+                      dtc_select <- THERM[7:1], CAL_SEL[7:1], CAL; latch opens while the line is quiet
+                      pfd_clear  <- CLKA, CLKB, CAL; clears the PFD while both clocks are low or CAL is held
 ```
+
+Calibration runs the eight rings (no cell, then each cell alone) with CAL
+high, then a zero step with ZERO high, in which both lines carry CLKA, and
+then converts. The calibrated skew is
+
+    skew = sum_k (n_k / N - n0_k / N_0) tau_k
+
+with tau_k from the ring periods, n_k the cycles with cell k inserted over
+N = 96 conversion cycles and n0_k over N_0 = 96 zero-step cycles, each after
+16 ignored cycles.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/allot.toml` at commit
-0dd8262, run by `.ci/run` in a clean clone, on the schematic (no layout is
-extracted yet). The run covers the four corners
-of the locked limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
-slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -20 C). The
-specification's rows come first.
+The figures below come from the clean-clone run of `.ci/run` at commit
+587589d (`make test`, which runs `signoff run` on signoff/allot.toml and
+signoff/delay_line.toml). The delay line is drawn and extracted for
+capacitance in every bench of both configurations, and every other block is
+simulated as its schematic. The run covers the four corners of the locked
+limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
+1.08 V, 105 C) and fast_cold (ff, 1.32 V, -20 C). Margin is the distance of
+the worst corner to the limit, as a share of the limit.
 
-| Row | Limit | typ | Worst corner | Status |
-|---|---|---|---|---|
-| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.25 | -1.50 (slow_cold) | met |
-| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.00 | 0.010 (fast_cold) | met |
-| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.18 | 1.50 (slow_cold) | met |
-| error_200ps, calibrated error at +200 ps | <= 20 ps | 10.4 | typ only | met |
-| power, every supply and reference | <= 1.5 mW | 0.81 | typ only | met |
-| tau_ring_match, ring tau against line step | <= 3 % | 0.55 | 0.55 (typ) | met, schematic only |
-| tau_min, smallest step | >= 95 ps | 135.8 | 103.7 (fast_cold) | met |
-| ring_max_freq, bare ring | <= 1000 MHz | 422 | 632 (fast_cold) | met |
-| opamp_pm_slow, integrating loop | >= 55 deg | | 65.1 (slow_hot) | met |
-| opamp_stable | >= 45 deg | 63.2 | 60.8 (fast_cold) | met |
-| cmfb_stable | >= 45 deg | 48.7 | 46.1 (fast_cold) | met |
-| comparator_offset, sigma of 30 samples | <= 10 mV | 8.5 | typ only | met |
-| inl_calibrated and its stretch row, model | <= 0.1 tau | | | model not built |
-| model_agreement | <= 0.07 code | | | model not built |
-| logic_bench, logic_reset, flow rows | | | | logic not built |
+The specification's rows come first.
+
+| Row | Limit | typ | Worst corner | Margin | Status |
+|---|---|---|---|---|---|
+| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.09 | -1.44 (slow_cold) | 188% | met |
+| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (slow_hot) | 96% | met |
+| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.06 | 1.43 (slow_cold) | 185% | met |
+| error_200ps, calibrated error at +200 ps, zero step | <= 20 ps | 11.9 | typ only | 41% | met |
+| power, every supply and reference | <= 1.5 mW | 0.95 | typ only | 37% | met |
+| tau_ring_match, extracted line | <= 3 % | 0.43 | 0.47 (fast_cold) | 84% | met |
+| tau_min, smallest step, extracted line | >= 95 ps | 144.2 | 108.1 (fast_cold) | 13.8% | met |
+| ring_max_freq, bare ring, extracted line | <= 1000 MHz | 451 | 686 (fast_cold) | 31% | met |
+| opamp_pm_slow, integrating loop | >= 55 deg | | 67.5 (slow_hot) | 23% | met |
+| opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | 46% | met |
+| cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | 22% | met |
+| comparator_offset, comparator 7, sigma of 30 samples | <= 10 mV | 7.09 | typ only | 29% | met |
+| inl_calibrated and its stretch row, model | <= 0.1 tau | | | | model not built |
+| model_agreement | <= 0.07 code | | | | model not built |
+| logic_bench, logic_reset, flow rows | | | | | logic not built |
 
 The project's own rows hold the review findings.
 
-| Row | Limit | typ | Worst corner | Status |
-|---|---|---|---|---|
-| extra_edges, on the delayed CLKA | 0 | 0 | 0 | met |
-| summing_cm, summing nodes against VCM | <= 30 mV | 26.1 | 27.1 (slow_cold, -300 ps) | met |
-| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | met |
-| pfd_recovery, start with DN set | <= 1 cycle | 0 | 0 | met |
-| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | met |
-| pfd_early_clkb, UP with CLKB 0.9 ns early | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | met |
-| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | met |
-| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | met |
+| Row | Limit | typ | Worst corner | Margin | Status |
+|---|---|---|---|---|---|
+| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | | met |
+| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 283 (fast_cold, +300 ps) | 11.6% | met |
+| flash_errors_accuracy, zero step and conversion | 0 cycles | 0 | typ only | | met |
+| integrator_peak_accuracy | <= 320 mV | 175 | typ only | 45% | met |
+| comparator_offset_slow, comparator 7 at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | 39% | met |
+| extra_edges, on the delayed CLKA | 0 | 0 | 0 | | met |
+| summing_cm, summing nodes against VCM | <= 30 mV | 11.6 | 21.4 (slow_cold, -300 ps) | 29% | met |
+| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | | met |
+| pfd_recovery, start with DN set | <= 1 cycle | 0 | 0 | | met |
+| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | 8% at slow_cold | met, see design notes 6.6 |
+| pfd_early_clkb, UP with CLKB 0.9 ns early | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | 43% | met |
+| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | 3.6% | met, see design notes 6.6 |
+| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | 60% | met |
+| delay_line, DRC and LVS | 0 errors, match | 0, match | | | met |
 
-The unit delay is 136 ps at typ, 104 ps at fast_cold and 186 to 200 ps at the
-slow corners (ring_line). At typ the calibrated reading at +200 ps is
-210.4 ps, with ring-measured cell delays of 135.6 to 137.3 ps (accuracy). The
-integrator op-amp has 50 to 60 dB of gain and a differential leak time
-constant of 8.2 to 16.9 us (integrator_ac). Each loop run takes about
-17 minutes of simulation, and the whole `signoff run` took 45 minutes on
-8 cores. Open rows and parts not built stand in `signoff/pending`.
+The accuracy run at typ reads 211.9 ps at +200 ps with the zero step and
+214.5 ps without it, the zero step itself reading +2.6 ps. Its ring-measured
+cell delays are 144.5 to 147.9 ps, against steps of 144.2 to 144.7 ps in the
+ring_line bench on the same extracted line. The unit delay of the drawn line
+is 144 ps at typ, 108 ps at fast_cold and 200 to 215 ps at the slow
+corners (ring_line). The comparator offset at slow_cold is 6.07 mV, and the
+decision takes 103 to 155 ps from the strobe to the latch node at 1 mV. The
+planted faults are caught: the Miller capacitors cut to a tenth fail
+opamp_stable (19.8 degrees at fast_cold), and a Metal1 bar drawn across the
+output inverter's drain strap in layout/delay_line.py fails LVS.
+
+The clean-clone run took 372 CPU-minutes of user time and 87 minutes
+of wall time on 8 cores (`/usr/bin/time -v`), against the 180 CPU-minutes
+and 35 minutes that CI on a 2-core machine needs. The thirteen loop runs
+alone took 309 CPU-minutes, because the line delays need trtol = 2
+(design notes 7.2 and 8). This stands open in `signoff/pending`, with the
+calibrated sweep over skew, the reruns at tighter tolerance, the accuracy
+under mismatch and the parts not built yet. Runs outside CI (corner
+crossings and mismatch of the blocks) are recorded in
+doc/verification_runs.md.
+
 
 ## 3. Use
 
 The sign-off command `signoff` is a required tool. It runs every bench of
-`signoff/allot.toml` at the corners of the locked limits and judges each
-figure. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that every failing item stands in `signoff/pending`, where each open
-row is listed with its reason.
+`signoff/allot.toml` and `signoff/delay_line.toml` at the corners of the
+locked limits and judges each figure. Only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending`, where each open row is listed with its reason.
 
-The converter is run at the typical corner, through calibration and a
-conversion at +200 ps, and its calibrated skew is printed (`skew_ps`) with
+The targets of the Makefile are listed below.
 
-    make skew
+| Target | Does |
+|---|---|
+| `make test` | the Python unit tests, then `signoff run` on every configuration in `signoff/` (the test command of CI) |
+| `make gds` | draws build/gds/delay_line.gds with KLayout |
+| `make plot` | doc/delay_line_layout.png from the built GDS |
+| `make skew` | the converter at typ through calibration, zero step and conversion at +200 ps, printing the calibrated skew (`skew_ps`) |
+| `make bench BENCH=ring_line CORNER=slow_cold` | one bench at one corner |
+| `make -j3 sweep` | the calibrated error at 19 skews over three corners, outside CI |
+| `make extra` | block benches at the corner crossings and under mismatch, outside CI |
 
-The tests (the Python unit tests, then `signoff run` on every configuration
-in `signoff/`) are run with
+A whole-converter record is plotted (integrator outputs against the flash
+thresholds, summing nodes, code) with
+`python3 -m allot.waveplot RECORD IMAGE [START_NS END_NS]`.
 
-    make test
-
-One bench at one corner is run with `make bench BENCH=ring_line CORNER=slow_cold`.
 CI (`.ci/run`) installs the packages it needs and runs `make test`. The
-Python package needs numpy and pytest (`requirements.txt`). ngspice, the
-IHP SG13G2 PDK under `PDK_ROOT` and `signoff` come with the machine image.
+Python package needs numpy, pytest and matplotlib (`requirements.txt`).
+ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `PDK_ROOT` and
+`signoff` come with the machine image.
 
 ## 4. Contents
 
@@ -107,8 +151,10 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, sizes explained beside the devices |
+| `layout/` | the KLayout script that draws the delay line, and its plot |
 | `benches/` | ngspice testbenches, one a figure group |
-| `allot/` | host analysis: ring calibration, calibrated skew, bench figures |
+| `allot/` | host analysis: ring calibration, zero step, calibrated skew, bench figures, waveform plots |
 | `tests/` | unit tests of the host analysis, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | configurations of the runs outside CI (corner crossings, mismatch) |
+| `doc/` | design review, design notes, verification runs outside CI, layout plot |

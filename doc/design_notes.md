@@ -204,8 +204,11 @@ integrator and flash driven through a staircase of ±4 V_LSB, the old flash
 missed 16 of 34 decisions at typ and held codes 3 and 4 over the whole swing.
 Each comparator now has a static four-input preamplifier (20 uA tail, rppd
 loads), and the latch sits on the preamplifier outputs. The same testbench
-gives no decision outside the 20 mV band at any of the four corners, and the
-kick on OUTP - OUTN within 1 ns of the strobe is at most 18 mV at full scale.
+gives no decision outside the 20 mV band at any of the four corners with the
+first preamplifier sizes (6/0.6 um inputs), and the kick on OUTP - OUTN within
+1 ns of the strobe is at most 18 mV at full scale. With the final sizes the
+loop runs of the clean-clone run of 587589d have no flash error at any
+corner and skew.
 
 6.2 **Output common mode 11 to 31 mV above VCM.** The CMFB error pair of
 1/1 um ran in strong inversion, so its tail sat 0.14 V below the main tail,
@@ -246,8 +249,21 @@ extracted line has a fixed part 48 ps shorter and cells 8 ps longer than the
 schematic (ring_line, typ), because the extracted devices carry no built-in
 overlap estimate and the drawn wiring is lighter on the bypass path. The
 reference line is now a second instance of the drawn delay_line with its
-selects tied, so both lines are the same extracted netlist, and the offset at
-0 ps is +0.02 code (loop, typ).
+selects tied, so both lines are the same extracted netlist. The offset at
+0 ps is now 0.000 at typ and at most 0.021 code (slow_hot) in the
+clean-clone run of 587589d.
+
+6.6 **Rows with less than 10% margin.** Two PFD rows keep less than 10% of
+their limit at their worst corner (pfd, clean-clone run of 587589d). The
+reset pulse is 276 ps at slow_cold against 300 ps, 8% inside, because the
+gate delays of the reset path grow about 1.85 times from fast to slow while
+its rppd and MIM part does not. Shortening the RC would move fast_cold
+(152 ps) towards its 130 ps end, which has 17% today, so the window is left
+as it is. The UP-minus-DN gain is 1.012 at slow_hot against 1.05, which is
+3.6% of the limit but leaves 76% of the allowed 5% deviation unused. A PFD
+gain error changes only the loop gain, because the loop drives the mean
+time error to zero whatever the gain. Every other row keeps at
+least 11% at every corner.
 
 ## 7. Simulation settings and time
 
@@ -265,7 +281,9 @@ edge by edge). At slow_hot the code offsets at -300 and +300 ps came out as
 -1.25 and +1.84, where 1.5 was due. A 24-cycle run at slow_cold with
 trtol = 2 gives a scatter of 3 ps and a step of 210 ps, and trtol = 4 a
 scatter of 8 ps. The loop and accuracy decks now run with trtol = 2 and a
-500 ps cap. trtol = 3 with vntol = 1e-5 and abstol = 1e-10 stopped with
+500 ps cap. Against trtol = 2 with a 50 ps cap and no KLU, the mean code
+offsets at typ agree within 0.05 code: -2.104, 0.000 and +2.063 there,
+-2.094, 0.000 and +2.063 in the clean-clone run of 587589d. trtol = 3 with vntol = 1e-5 and abstol = 1e-10 stopped with
 "timestep too small" at node vcm during the supply ramp, so the tolerances
 other than trtol stay at their defaults.
 
@@ -286,3 +304,36 @@ traced.
 trapezoidal method with a 10 ps step takes 112 s and moves tau_error_pct
 from 0.553% to 0.686% and the step spread from 0.45% to 0.67%. A 20 ps step
 with gear moved them to 1.12% and 1.81%, too much of the 3% row.
+
+## 8. Time of the sign-off run
+
+The clean-clone run of `.ci/run` at commit 587589d took 372 CPU-minutes of
+user time and 87 minutes of wall time on 8 cores (`/usr/bin/time -v`),
+against the 180 CPU-minutes and 35 minutes that a 2-core CI machine needs.
+The table gives the time of each bench in that run, read from its run
+folders as the span from deck to log. Every ngspice run is single-threaded,
+and while eight or fewer ran side by side this span is its CPU time.
+
+| Configuration | Bench | Runs | Each (min) | Total (min) |
+|---|---|---|---|---|
+| allot      | loop              | 13 | 20.7 to 27.0 | 309.2 |
+| allot      | accuracy          |  1 | 55.6         |  55.6 |
+| allot      | ring_line         |  4 | 2.8 to 3.6   |  12.3 |
+| allot      | comparator_offset | 60 | 0.1 to 0.2   |   7.5 |
+| allot      | pfd               |  4 | 1.4 to 1.6   |   5.9 |
+| allot      | integrator_ac     |  4 | 0.3 to 0.4   |   1.4 |
+| delay_line | ring_line         |  4 | 3.8 to 4.4   |  16.2 |
+
+The Python tests took 2 minutes, the planted faults 41 s, and DRC, LVS and
+extraction of the line under 30 s. The loop runs are 83% of the whole. A
+loop run of 112 cycles needs about 11,400 accepted time points, 5.7 Newton
+iterations each and 10 ms an iteration, 91% of it in device evaluation
+(ngspice rusage, default trtol). At trtol = 2, which the line delays need
+(7.2), it takes 21 to 27 minutes, so the thirteen runs alone are over the
+budget. The attempts so far: a time step per bench (a 500 ps cap and KLU at
+trtol = 2, 21 to 27 minutes a loop run against 26 to 29 with a 50 ps cap
+and no KLU; the default trtol saved another third but misplaced the line
+delays), the threshold search in comparator_offset (-79%), and the 10 ps
+ring_line step (-50%). Fewer devices
+in dtc_select and the flash could take a further 5 to 10%, which is not
+enough. The budget stays open in `signoff/pending`.
