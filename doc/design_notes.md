@@ -305,6 +305,14 @@ trapezoidal method with a 10 ps step takes 112 s and moves tau_error_pct
 from 0.553% to 0.686% and the step spread from 0.45% to 0.67%. A 20 ps step
 with gear moved them to 1.12% and 1.81%, too much of the 3% row.
 
+7.6 **Subcircuits lost with the drawn line.** Once delay_line had its
+layout key, signoff supplied the flat extracted line only, and every deck
+that used delay_cell or tg_mux outside the line (allot_core's zero muxes,
+ref_line, dtc_select's quiet cell, ring_line's load) stopped with "unknown
+subckt". allot_core.sp and ring_line.sp now include both files. With the
+schematic both are defined twice, and ngspice keeps the first definition,
+which is the same text.
+
 ## 8. Time of the sign-off run
 
 The clean-clone run of `.ci/run` at commit 587589d took 372 CPU-minutes of
