@@ -227,8 +227,10 @@ is 54.8 degrees at fast_cold with the flash as load (integrator_ac).
 inversion (gm/I of about 8 V^-1), and comparator 7 had an offset sigma of
 11.2 mV over 30 samples, most of it the latch's. Inputs of 20/0.25 um
 (W/L = 80), latch inputs of 4/0.5 um and cross-coupled devices of 4/0.25 and
-3/0.25 um give 7.1 mV (comparator_offset, typ). The decision takes 424 to
-470 ps at typ for 1 mV.
+3/0.25 um give 7.1 mV (comparator_offset, typ). The decision at 1 mV took
+424 to 470 ps at typ from the strobe to Q in the square-wave test of that
+time, and takes 103 to 107 ps from reset to the latch node in the present
+bench (clean-clone run of 587589d).
 
 6.4 **Offset bench read the latch's memory.** The latch kicks the
 preamplifier outputs by about -0.2 V at the strobe and +0.4 V at reset, and
@@ -244,13 +246,15 @@ time fell from 47 s to 10 s a sample. The memory stays small against the
 
 6.5 **Zero-skew offset of 0.44 code once the line was drawn.** With the
 converting line extracted and the reference line still a schematic copy,
-loop at typ and 0 ps read a code offset of +0.44 (the row allows 0.5). The
+loop at typ and 0 ps read a code offset of +0.44 (the row allows 0.5, and
+the loop deck then ran at the default trtol). The
 extracted line has a fixed part 48 ps shorter and cells 8 ps longer than the
 schematic (ring_line, typ), because the extracted devices carry no built-in
 overlap estimate and the drawn wiring is lighter on the bypass path. The
 reference line is now a second instance of the drawn delay_line with its
-selects tied, so both lines are the same extracted netlist. The offset at
-0 ps is now 0.000 at typ and at most 0.021 code (slow_hot) in the
+selects tied, so both lines are the same extracted netlist. At the same
+default trtol the offset fell to +0.02 code. The offset at 0 ps is now
+0.000 at typ and at most 0.021 code (slow_hot) in the
 clean-clone run of 587589d.
 
 6.6 **Rows with less than 10% margin.** Two PFD rows keep less than 10% of
