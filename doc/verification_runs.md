@@ -191,3 +191,26 @@ ngspice, while other simulations shared the machine.
 | slow_cold.comparator_offset         | 371.4 | 129.0 |
 
 The whole of `make extra` took 63 CPU-minutes and 34 minutes of wall time.
+
+## 5. Calibrated accuracy at typ
+
+The accuracy bench (rings, zero step, conversion, on the extracted line)
+was run at typ at further skews with
+
+    signoff sim signoff/allot.toml accuracy --corner typ --at skew=-400e-12,-200e-12,0,100e-12,400e-12 -j 5 --out build/sweep/typ
+
+from the tree of commit f8413a8, whose circuits and benches are those of
+587589d. The
+table gives each reading. The error is the reading with the zero step less
+the true skew, and in tau it is divided by the mean ring-measured cell delay
+of the run. The +200 ps point of the clean-clone CI run read 211.9 ps
+(error +11.9 ps, +0.082 tau).
+
+| Skew (ps) | Reading with zero step (ps) | Error (ps) | Error (tau) | Reading without step (ps) | Zero reading (ps) | flash_errors | Peak (mV) |
+|---|---|---|---|---|---|---|---|
+| -200 | -207.8 | -7.8 | -0.053 | -204.5 | +3.4 | 0 | 174 |
+| +0 | -6.1 | -6.1 | -0.042 | -1.8 | +4.3 | 0 | 65 |
+| +100 | 89.2 | -10.8 | -0.073 | 96.2 | +7.0 | 0 | 104 |
+
+
+The points at -400 +400 ps did not finish before this release was closed. The runs at slow_cold and fast_cold were not started.
