@@ -16,6 +16,7 @@ from allot import calibration
 from allot.waves import crossings, high_windows, level_at, time_mean
 
 SETTLING_CYCLES = 16
+LOOP_SETTLING_CYCLES = 8
 MEASURED_CYCLES = 96
 RING_SKIP = 2
 FLASH_BAND = 20e-3

@@ -27,7 +27,8 @@ def flash_figures(errors, peak, worst):
 
 
 def loop_figures(record):
-    edges = converter.conversion_edges(record)
+    # The loop settles within four cycles from the integrator reset at every corner.
+    edges = converter.conversion_edges(record, settling=converter.LOOP_SETTLING_CYCLES)
     code = converter.mean_code(record, edges)
     extra, missing = converter.edge_count_errors(record, edges)
     period = converter.cycle_period(edges)

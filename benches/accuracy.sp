@@ -81,6 +81,10 @@ Cring ring_out 0 5f
 
 * trtol = 2 for the ring periods and the line delays, as in loop
 .options method=trap reltol=1e-3 trtol=2 klu
+
+* fine = 1 tightens the tolerances, so a rerun can show the numerical share
+.param fine = 0
+.csparam fine = {fine}
 .tran 100p {tstop} 0 500p
 .save v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm)
 +     v(xdut.outp) v(xdut.outn)
@@ -89,6 +93,9 @@ Cring ring_out 0 5f
 +     i(vvdd) i(vrefp) i(vrefn) i(vvcm)
 
 .control
+if fine > 0
+  option reltol=1e-4 trtol=1
+end
 run
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,8 @@ ALLOT loop: whole converter at one skew, from a supply ramp
 .include ../circuits/allot_core.sp
 
 .param skew   = 0
-.param cycles = 112
+* 8 settling and 96 counted cycles
+.param cycles = 104
 .param length = {cycles}
 .param start  = 20n
 .param tstop  = {start + 20n + length*10n}

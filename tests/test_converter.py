@@ -9,6 +9,7 @@ from allot.waves import crossings, read_wrdata
 from tests.cases.synthetic import LOOP_COLUMNS, PERIOD, VDD, converter_record, write_wrdata
 
 CYCLES = converter.SETTLING_CYCLES + converter.MEASURED_CYCLES
+LOOP_CYCLES = converter.LOOP_SETTLING_CYCLES + converter.MEASURED_CYCLES
 TAU = [120e-12, 125e-12, 130e-12, 135e-12, 140e-12, 145e-12, 150e-12]
 
 
@@ -18,7 +19,7 @@ def alternating(low, high, count=CYCLES):
 
 def test_mean_code_skips_settling_cycles():
     # settling cycles hold code 0, measured ones alternate 5 and 6
-    codes = [0] * converter.SETTLING_CYCLES + alternating(5, 6, converter.MEASURED_CYCLES)
+    codes = [0] * converter.LOOP_SETTLING_CYCLES + alternating(5, 6, converter.MEASURED_CYCLES)
     figures = report.loop_figures(converter_record(codes))
     assert figures["mean_code"] == pytest.approx(5.5)
     assert figures["code_offset"] == pytest.approx(2.0)
@@ -45,8 +46,9 @@ def test_summing_node_common_mode_is_reported():
 
 
 def test_short_record_fails():
+    assert report.loop_figures(converter_record([4] * LOOP_CYCLES))["mean_code"] == 4
     with pytest.raises(ValueError):
-        report.loop_figures(converter_record([4] * (CYCLES - 3)))
+        report.loop_figures(converter_record([4] * (LOOP_CYCLES - 1)))
 
 
 def test_ring_periods_follow_the_inserted_cell():

@@ -40,6 +40,18 @@ def test_right_decisions_give_no_errors_and_the_known_peak():
     assert figures["flash_worst_mv"] == 0
 
 
+@pytest.mark.parametrize("cycle, errors", [
+    (converter.LOOP_SETTLING_CYCLES - 1, 0),
+    (converter.LOOP_SETTLING_CYCLES, 1),
+    (converter.LOOP_SETTLING_CYCLES + 95, 1),
+    (converter.LOOP_SETTLING_CYCLES + 96, 0),
+])
+def test_loop_counts_its_own_window(cycle, errors):
+    values = sweep()
+    record = converter_record(decided(values), integrator=values, flips=[(cycle, 3)])
+    assert report.loop_figures(record)["flash_errors"] == errors
+
+
 @pytest.mark.parametrize("flips, errors", [
     ([(SETTLING + 40, 3)], 1),
     ([(SETTLING, 7)], 1),

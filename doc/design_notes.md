@@ -349,3 +349,27 @@ delays), the threshold search in comparator_offset (-79%), and the 10 ps
 ring_line step (-50%). Fewer devices
 in dtc_select and the flash could take a further 5 to 10%, which is not
 enough. The budget stays open in `signoff/pending`.
+
+Two more attempts were made on the loop runs. The first was the default
+trtol of 7 with the same 500 ps cap, checked against the CI figures at the
+typical corner before any change. Three loop runs of 112 cycles read mean
+codes of 1.385, 3.510 and 5.427 at -300, 0 and +300 ps, against 1.406, 3.500
+and 5.563 at trtol = 2, and the summing-node common mode at -300 ps read 19.2
+mV against 10.6 mV. The +300 ps point is 0.135 code off, well outside the
+0.05 code that a change of time step may move a sign figure, so the loop
+keeps trtol = 2. A trtol of 15 with a 1 ns cap was no faster (700 to 805 s
+for the same runs, against 783 to 890 s) and read 2.26, 3.36 and 6.71.
+Gear integration of order 2 took more time points than trap at either trtol
+(30-cycle runs, 9,359 against 6,360 accepted points at trtol = 2).
+
+The second was the settling time. From the integrator reset every corner
+reaches its code pattern within four cycles (codes of the clean-clone runs at
+typ, slow_cold and fast_cold, +-300 ps), so the loop now skips 8 cycles in
+place of 16 before its 96 counted ones, which saves 7% of each loop run. The
+accuracy bench keeps its 16 ignored cycles in each window.
+
+Per time point the converter needs 5.8 Newton iterations on average, against
+3.7 for a plain inverter chain of the same kit, and every one of them
+evaluates every transistor. Replacing the rppd resistors by ideal ones in a
+diagnostic copy changed neither the iterations nor the time, so the cost is
+in the PSP transistors, which the kit's model gives no way to bypass.
