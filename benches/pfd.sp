@@ -49,9 +49,12 @@ Cdnm   dnm    0      10f
 Cdnbm  dnbm   0      10f
 Ccaldm caldm  0      10f
 
-* The operating point fails at slow_cold on the CAL latches of cases n
-* and m unless they are given a starting guess.
-.nodeset v(xclrn.caldn)=0 v(xclrm.caldn)=0
+* Dynamic nodes get their t = 0 state from .ic, because a node that floats
+* at the operating point left gmin and source stepping to fail at slow_cold
+* and the start state to chance. HELD is the CAL sample of each clear latch,
+* ARMN that of the case s UP flip-flop, whose CKA starts high.
+.ic v(xclrn.held)={vdd} v(xclrm.held)={vdd} v(xclrs.held)=0 v(xclre.held)=0
+.ic v(xpfds.xfup.armn)={vdd}
 
 *----------------------------------------------------------------------
 * Case s, start with DN set

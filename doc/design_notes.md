@@ -161,7 +161,7 @@ clear logic to 62, and dtc_select (112 MOS) and the flash (165 MOS) are next.
 operating points of the ring_line and pfd benches converged only through
 ngspice's transient fallback, so a latch may start unsettled. Both benches
 run a settling cycle before any figure is taken, and their figures agree at
-every corner, but the cause has not been traced yet.
+every corner. The causes are traced in 7.4.
 
 4.5 **Summing-node common mode read from uneven samples.** The loop bench
 first averaged the summing-node common mode over the simulator's time points,
@@ -300,9 +300,20 @@ at 4.7 Newton iterations a time point (ngspice rusage).
 fails dynamic and true gmin stepping: the rppd model of the delay-cell loads
 warns that its terminal voltages pass vmax during the gmin steps, and the
 Newton iteration diverges. Source stepping then converges. The benches
-already run a settling cycle before any figure is taken. The pfd operating
-point at typ converges by dynamic gmin stepping; its other corners were not
-traced.
+already run a settling cycle before any figure is taken.
+
+The pfd operating point failed gmin and source stepping at slow_cold and
+converged only through the transient fallback. Taking the bench apart case
+by case showed the cause: two kinds of dynamic node float at t = 0. HELD,
+the CAL sample in each clear latch, is isolated while CLKA is low, and ARMN
+of the UP flip-flop in the start case is isolated because its CKA starts
+high. The fallback left HELD at 0.27 to 1.07 V depending on the corner, and
+at slow_cold the start and early cases began with CALD asserted where typ
+began with it released. A .nodeset did not help, since the node floats
+again once it is released. The bench now sets these five nodes with .ic,
+which holds them only for the operating point. slow_cold then converges by
+dynamic gmin stepping, and its figures are unchanged (reset pulse 276.25 ps,
+early UP 0.285 ns, output skew 4 ps).
 
 7.5 **ring_line step.** Gear with a 5 ps step took 230 s at typ. The
 trapezoidal method with a 10 ps step takes 112 s and moves tau_error_pct
