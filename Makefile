@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typ
 
-.PHONY: test unit signoff skew bench sweep clean gds plot
+.PHONY: test unit signoff skew bench sweep fine clean gds plot
 
 # the test command of the project: unit tests, then every sign-off configuration
 test: unit signoff
@@ -34,6 +34,13 @@ SWEEP_slow_cold := -600e-12,-300e-12,0,300e-12,600e-12
 SWEEP_fast_cold := -300e-12,-150e-12,0,150e-12,300e-12
 
 sweep: sweep-typ sweep-slow_cold sweep-fast_cold
+
+# the +200 ps point of CI and the -200 ps sweep point at reltol 1e-4 and
+# trtol 1, for the numerical share of their errors
+fine:
+	@mkdir -p build/sweep
+	signoff sim signoff/allot.toml accuracy --corner typ --at skew=-200e-12,200e-12 --at fine=1 \
+	    --out build/sweep/fine > build/sweep/accuracy-fine.log
 
 sweep-%:
 	@mkdir -p build/sweep
@@ -64,6 +71,7 @@ extra: gds
 	$(call EXTRA_RUN,mismatch.charge_pump,sweeps/mismatch.toml charge_pump --corner typ)
 	$(call EXTRA_RUN,mismatch.opamp_offset,sweeps/mismatch.toml opamp_offset --corner typ)
 	$(call EXTRA_RUN,mismatch.ring_line,sweeps/mismatch.toml ring_line --corner typ)
+	$(call EXTRA_RUN,mismatch.accuracy,sweeps/mismatch.toml accuracy --corner typ)
 	$(call EXTRA_RUN,slow_cold.comparator_offset,signoff/allot.toml comparator_offset --corner slow_cold)
 	@if [ -s $(EXTRA)/failed ]; then echo "runs with failures:"; cat $(EXTRA)/failed; exit 1; fi
 
