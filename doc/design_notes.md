@@ -374,9 +374,11 @@ Gear integration of order 2 took more time points than trap at either trtol
 (30-cycle runs, 9,359 against 6,360 accepted points at trtol = 2).
 
 The second was the settling time. From the integrator reset every corner
-reaches its code pattern within four cycles (codes of the clean-clone runs at
-typ, slow_cold and fast_cold, +-300 ps), so the loop now skips 8 cycles in
-place of 16 before its 96 counted ones, which saves 7% of each loop run. The
+reaches its code pattern within four cycles (codes of
+all thirteen loop records of the clean-clone run), so the loop now skips 8
+cycles in place of 16 before its 96 counted ones, which saves 7% of each
+loop run. On those records the 96 cycles from cycle 8 read within 0.011 code
+of the 96 from cycle 16. The
 accuracy bench keeps its 16 ignored cycles in each window.
 
 Per time point the converter needs 5.8 Newton iterations on average, against
