@@ -42,8 +42,10 @@ def plot(record, image, start=None, end=None):
         axes[1].plot(time[shown], 1e3 * (k - 4) * lsb[shown], color="gray", linewidth=0.5)
     axes[1].set_ylabel("mV")
 
-    axes[2].plot(time[shown], record["v(xdut.sump)"][shown], label="SUMP")
-    axes[2].plot(time[shown], record["v(xdut.sumn)"][shown], label="SUMN")
+    # the accuracy record leaves the summing nodes out
+    for name, label in (("v(xdut.sump)", "SUMP"), ("v(xdut.sumn)", "SUMN")):
+        if name in record:
+            axes[2].plot(time[shown], record[name][shown], label=label)
     axes[2].plot(time[shown], record["v(vcm)"][shown], label="VCM", linewidth=0.5)
     axes[2].set_ylabel("V")
 
