@@ -39,12 +39,12 @@ sweep: sweep-typ sweep-slow_cold sweep-fast_cold
 # trtol 1, for the numerical share of their errors
 fine:
 	@mkdir -p build/sweep
-	signoff sim signoff/allot.toml accuracy --corner typ --at skew=-200e-12,200e-12 --at fine=1 \
+	signoff sim sweeps/accuracy.toml accuracy --corner typ --samples 0 --at skew=-200e-12,200e-12 --at fine=1 \
 	    --out build/sweep/fine > build/sweep/accuracy-fine.log
 
 sweep-%:
 	@mkdir -p build/sweep
-	signoff sim signoff/allot.toml accuracy --corner $* --at skew=$(SWEEP_$*) --out build/sweep/$* \
+	signoff sim sweeps/accuracy.toml accuracy --corner $* --samples 0 --at skew=$(SWEEP_$*) --out build/sweep/$* \
 	    > build/sweep/accuracy-$*.log
 
 # block benches at the crossing corners, then fixed-seed mismatch, outside CI.
@@ -71,7 +71,7 @@ extra: gds
 	$(call EXTRA_RUN,mismatch.charge_pump,sweeps/mismatch.toml charge_pump --corner typ)
 	$(call EXTRA_RUN,mismatch.opamp_offset,sweeps/mismatch.toml opamp_offset --corner typ)
 	$(call EXTRA_RUN,mismatch.ring_line,sweeps/mismatch.toml ring_line --corner typ)
-	$(call EXTRA_RUN,mismatch.accuracy,sweeps/mismatch.toml accuracy --corner typ)
+	$(call EXTRA_RUN,mismatch.accuracy,sweeps/accuracy.toml accuracy --corner typ)
 	$(call EXTRA_RUN,slow_cold.comparator_offset,signoff/allot.toml comparator_offset --corner slow_cold)
 	@if [ -s $(EXTRA)/failed ]; then echo "runs with failures:"; cat $(EXTRA)/failed; exit 1; fi
 
