@@ -46,7 +46,7 @@ N = 96 conversion cycles and n0_k over N_0 = 96 zero-step cycles, each after
 ## 2. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-587589d (`make test`, which runs `signoff run` on signoff/allot.toml and
+8e57f85 (`make test`, which runs `signoff run` on signoff/allot.toml and
 signoff/delay_line.toml). The delay line is drawn and extracted for
 capacitance in every bench of both configurations, and every other block is
 simulated as its schematic. The run covers the four corners of the locked
@@ -58,7 +58,7 @@ The specification's rows come first.
 
 | Row | Limit | typ | Worst corner | Margin | Status |
 |---|---|---|---|---|---|
-| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.09 | -1.44 (slow_cold) | 188% | met |
+| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.10 | -1.43 (slow_cold) | 185% | met |
 | sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (slow_hot) | 96% | met |
 | sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.06 | 1.43 (slow_cold) | 185% | met |
 | error_200ps, calibrated error at +200 ps, zero step | <= 20 ps | 11.9 | typ only | 41% | met |
@@ -79,12 +79,12 @@ The project's own rows hold the review findings.
 | Row | Limit | typ | Worst corner | Margin | Status |
 |---|---|---|---|---|---|
 | flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | | met |
-| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 283 (fast_cold, +300 ps) | 11.6% | met |
+| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | 12.6% | met |
 | flash_errors_accuracy, zero step and conversion | 0 cycles | 0 | typ only | | met |
 | integrator_peak_accuracy | <= 320 mV | 175 | typ only | 45% | met |
 | comparator_offset_slow, comparator 7 at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | 39% | met |
 | extra_edges, on the delayed CLKA | 0 | 0 | 0 | | met |
-| summing_cm, summing nodes against VCM | <= 30 mV | 11.6 | 21.4 (slow_cold, -300 ps) | 29% | met |
+| summing_cm, summing nodes against VCM | <= 30 mV | 11.5 | 21.7 (slow_cold, -300 ps) | 28% | met |
 | saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | | met |
 | pfd_recovery, start with DN set | <= 1 cycle | 0 | 0 | | met |
 | pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | 8% at slow_cold | met, see design notes 6.6 |
@@ -104,15 +104,15 @@ planted faults are caught: the Miller capacitors cut to a tenth fail
 opamp_stable (19.8 degrees at fast_cold), and a Metal1 bar drawn across the
 output inverter's drain strap in layout/delay_line.py fails LVS.
 
-The clean-clone run took 372 CPU-minutes of user time and 87 minutes
-of wall time on 8 cores (`/usr/bin/time -v`), against the 180 CPU-minutes
-and 35 minutes that CI on a 2-core machine needs. The thirteen loop runs
-alone took 309 CPU-minutes, because the line delays need trtol = 2
-(design notes 7.2 and 8). This stands open in `signoff/pending`, with the
-calibrated sweep over skew, the reruns at tighter tolerance, the accuracy
-under mismatch and the parts not built yet. Runs outside CI (corner
-crossings and mismatch of the blocks) are recorded in
-doc/verification_runs.md.
+The clean-clone run took 360 CPU-minutes of user time and 79 minutes of
+wall time on 8 cores (`/usr/bin/time -v`), against the 180 CPU-minutes and
+35 minutes that CI on a 2-core machine needs. Accuracy runs outside CI shared
+the machine at a lower priority during that run. The thirteen loop runs took
+281 CPU-minutes, because the line delays need trtol = 2 (design notes 7.2
+and 8). This stands open in `signoff/pending`, with the parts of the
+calibrated sweep and the reruns that did not finish and the parts not built
+yet. Runs outside CI (corner crossings, mismatch and the calibrated sweep)
+are recorded in doc/verification_runs.md.
 
 
 ## 3. Use

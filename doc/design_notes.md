@@ -330,25 +330,28 @@ which is the same text.
 
 ## 8. Time of the sign-off run
 
-The clean-clone run of `.ci/run` at commit 587589d took 372 CPU-minutes of
-user time and 87 minutes of wall time on 8 cores (`/usr/bin/time -v`),
+The clean-clone run of `.ci/run` at commit 8e57f85 took 360 CPU-minutes of
+user time and 79 minutes of wall time on 8 cores (`/usr/bin/time -v`),
 against the 180 CPU-minutes and 35 minutes that a 2-core CI machine needs.
-The table gives the time of each bench in that run, read from its run
-folders as the span from deck to log. Every ngspice run is single-threaded,
-and while eight or fewer ran side by side this span is its CPU time.
+Accuracy runs outside CI shared the machine at a lower priority (nice 5 to
+19) during that run. The table gives the time of each bench, read from its
+run folders as the span from deck to log, beside the run at 587589d (372
+CPU-minutes, 87 minutes, the machine to itself). Every ngspice run is
+single-threaded, so the span of a run that had a core of its own is its CPU
+time.
 
-| Configuration | Bench | Runs | Each (min) | Total (min) |
-|---|---|---|---|---|
-| allot      | loop              | 13 | 20.7 to 27.0 | 309.2 |
-| allot      | accuracy          |  1 | 55.6         |  55.6 |
-| allot      | ring_line         |  4 | 2.8 to 3.6   |  12.3 |
-| allot      | comparator_offset | 60 | 0.1 to 0.2   |   7.5 |
-| allot      | pfd               |  4 | 1.4 to 1.6   |   5.9 |
-| allot      | integrator_ac     |  4 | 0.3 to 0.4   |   1.4 |
-| delay_line | ring_line         |  4 | 3.8 to 4.4   |  16.2 |
+| Configuration | Bench | Runs | Each (min) | Total (min) | Total at 587589d (min) |
+|---|---|---|---|---|---|
+| allot      | loop              | 13 | 18.7 to 26.0 | 280.8 | 309.2 |
+| allot      | accuracy          |  1 | 51.2         |  51.2 |  55.6 |
+| allot      | ring_line         |  4 | 3.4 to 4.6   |  15.4 |  12.3 |
+| allot      | comparator_offset | 60 | 0.1 to 0.2   |   8.4 |   7.5 |
+| allot      | pfd               |  4 | 1.3 to 1.6   |   5.7 |   5.9 |
+| allot      | integrator_ac     |  4 | 0.4          |   1.7 |   1.4 |
+| delay_line | ring_line         |  4 | 2.1 to 2.5   |   9.0 |  16.2 |
 
-The Python tests took 2 minutes, the planted faults 41 s, and DRC, LVS and
-extraction of the line under 30 s. The loop runs are 83% of the whole. A
+The Python tests took 3 minutes, the planted faults 28 s, and DRC, LVS and
+extraction of the line under 30 s. The loop runs are 78% of the whole. A
 loop run of 112 cycles needs about 11,400 accepted time points, 5.7 Newton
 iterations each and 10 ms an iteration, 91% of it in device evaluation
 (ngspice rusage, default trtol). At trtol = 2, which the line delays need
