@@ -192,25 +192,83 @@ ngspice, while other simulations shared the machine.
 
 The whole of `make extra` took 63 CPU-minutes and 34 minutes of wall time.
 
-## 5. Calibrated accuracy at typ
+## 5. Calibrated accuracy over the range
 
-The accuracy bench (rings, zero step, conversion, on the extracted line)
-was run at typ at further skews with
+The accuracy bench (rings, zero step, conversion, on the extracted line) was
+run at nine skews at typ, five at slow_cold and five at fast_cold, each
+within 0.9 of that corner's full scale of 3.5 tau. `make sweep` makes these
+runs with sweeps/accuracy.toml, which holds the same bench with its
+time-outs tripled so that runs sharing the machine are not cut short. The
+first points ran from signoff/allot.toml, whose bench is the same, for
+example
 
-    signoff sim signoff/allot.toml accuracy --corner typ --at skew=-400e-12,-200e-12,0,100e-12,400e-12 -j 5 --out build/sweep/typ
+    signoff sim signoff/allot.toml accuracy --corner typ --at skew=-400e-12,-300e-12,-100e-12 -j 3 --out build/sweep/typ_b
+    signoff sim sweeps/accuracy.toml accuracy --corner slow_cold --samples 0 --at skew=-600e-12,600e-12 -j 2 --out build/sweep/slow_cold_b
 
-from the tree of commit f8413a8, whose circuits and benches are those of
-587589d. The
-table gives each reading. The error is the reading with the zero step less
-the true skew, and in tau it is divided by the mean ring-measured cell delay
-of the run. The +200 ps point of the clean-clone CI run read 211.9 ps
-(error +11.9 ps, +0.082 tau).
+from the trees of commits 2b274ce to 8e57f85. Their circuits are those of
+587589d, and their accuracy deck differs from it only by the unused fine
+parameter of section 6. The +200 ps point at typ is the CI run.
 
-| Skew (ps) | Reading with zero step (ps) | Error (ps) | Error (tau) | Reading without step (ps) | Zero reading (ps) | flash_errors | Peak (mV) |
-|---|---|---|---|---|---|---|---|
-| -200 | -207.8 | -7.8 | -0.053 | -204.5 | +3.4 | 0 | 174 |
-| +0 | -6.1 | -6.1 | -0.042 | -1.8 | +4.3 | 0 | 65 |
-| +100 | 89.2 | -10.8 | -0.073 | 96.2 | +7.0 | 0 | 104 |
+The table gives each reading. The error is the reading with the zero step
+less the true skew, and in tau it is divided by the mean ring-measured cell
+delay of the same run. flash_errors and the peak of OUTP - OUTN at the
+strobe cover the zero step and the conversion.
 
+| Corner | Skew (ps) | Reading with zero step (ps) | Error (ps) | Error (tau) | Reading without step (ps) | Zero reading (ps) | Mean tau (ps) | flash_errors | Peak (mV) | Run |
+|---|---|---|---|---|---|---|---|---|---|---|
+TABLE_SWEEP
 
-The points at -400 +400 ps did not finish before this release was closed. The runs at slow_cold and fast_cold were not started.
+MISSING_SWEEP
+
+Every recorded point is within the 0.1 tau that the product claims, and the
+flash and integrator stay inside their design range at every point. The
+errors are not a smooth curve of skew, and three parts of them are not the
+circuit's:
+
+- The mean code of a first-order loop over 96 cycles is known only to
+  about one code step in 96, because the integrator state at the start and
+  end of the window is not counted. At typ the zero step read mean codes of
+  3.521 to 3.552 in runs that are the same up to the zero step, three steps
+  of 1/96 apart, which moves the zero reading between +0.8 and +7.0 ps. The
+  difference of two windows carries this twice, about +-3 ps at typ and
+  +-4.5 ps at slow_cold.
+- The ring periods come from windows of two clock cycles, 4 to 8 ring
+  periods, while CLKA and CLKB keep switching. The rings run with no fixed
+  phase to the clocks, so their periods are modulated differently from run
+  to run. At slow_cold the mean ring-measured tau is 213.7 ps in one run and
+  219.5 ps in another, and a single tau_k differs by up to 15 ps, which
+  moves a reading at 300 ps by up to 8 ps. The product counts each ring over
+  1024 cycles, which averages this modulation.
+- Numerical error of the time step, which the reruns of section 6 were to
+  measure.
+
+## 6. Numerical share
+
+The -200 ps point of the sweep and the +200 ps point of CI were rerun at typ
+with reltol 1e-4 and trtol 1 (`make fine`, the deck's fine parameter set to
+1). Both runs were stopped by the 100-minute time-out of signoff/allot.toml
+after about 75 CPU-minutes, while other runs shared the machine, and gave
+no figure. A fine run of the whole accuracy sequence takes more than 75
+CPU-minutes, against 51 to 56 for a CI run. `make fine` now runs from sweeps/accuracy.toml,
+whose tripled time-out leaves room for it, but the reruns were not repeated
+before this release, so the numerical share of the errors above is not
+measured.
+
+## 7. Accuracy under mismatch
+
+The accuracy bench was run at +200 ps at typ on four mismatch samples
+(seeds 1 to 4), from the rows of sweeps/accuracy.toml. Sample 4 ran from
+the configuration of commit 2b274ce, which held these rows in
+sweeps/mismatch.toml. Samples 1 to 3 of that run were stopped by its
+100-minute time-out while other runs shared the machine, and were run again
+from sweeps/accuracy.toml:
+
+    signoff sim sweeps/accuracy.toml accuracy --corner typ --samples 3 -j 4 --out build/extra/mismatch.accuracy_b
+
+The table gives each sample's reading with and without the zero step.
+
+| Sample | Reading with zero step (ps) | Error (ps) | Error (tau) | Reading without step (ps) | Error without step (ps) | Zero reading (ps) | Mean tau (ps) | Run |
+|---|---|---|---|---|---|---|---|---|
+TABLE_MISMATCH
+
+MISMATCH_TEXT
