@@ -216,9 +216,22 @@ strobe cover the zero step and the conversion.
 
 | Corner | Skew (ps) | Reading with zero step (ps) | Error (ps) | Error (tau) | Reading without step (ps) | Zero reading (ps) | Mean tau (ps) | flash_errors | Peak (mV) | Run |
 |---|---|---|---|---|---|---|---|---|---|---|
-TABLE_SWEEP
+| typ | -400 | -409.8 | -9.8 | -0.067 | -409.0 | +0.8 | 147.1 | 0 | 280 | build/sweep/typ_b |
+| typ | -300 | -314.4 | -14.4 | -0.098 | -310.1 | +4.3 | 146.7 | 0 | 227 | build/sweep/typ_b |
+| typ | -200 | -207.8 | -7.8 | -0.053 | -204.5 | +3.4 | 147.0 | 0 | 174 | build/sweep/typ |
+| typ | -100 | -106.4 | -6.4 | -0.043 | -102.1 | +4.3 | 147.1 | 0 | 109 | build/sweep/typ_b |
+| typ | +0 | -6.1 | -6.1 | -0.042 | -1.8 | +4.3 | 147.1 | 0 | 65 | build/sweep/typ |
+| typ | +100 | +89.2 | -10.8 | -0.073 | +96.2 | +7.0 | 147.1 | 0 | 104 | build/sweep/typ |
+| typ | +200 | +211.9 | +11.9 | +0.081 | +214.4 | +2.6 | 146.1 | 0 | 175 | CI, clean clone of 8e57f85 |
+| slow_cold | -300 | -309.9 | -9.9 | -0.046 | -308.2 | +1.6 | 216.9 | 0 | 165 | build/sweep/slow_cold_-300e-12 |
+| slow_cold | +0 | +0.0 | +0.0 | +0.000 | +2.9 | +2.9 | 219.5 | 0 | 56 | build/sweep/slow_cold_0 |
+| slow_cold | +300 | +313.4 | +13.4 | +0.063 | +317.1 | +3.7 | 213.7 | 0 | 164 | build/sweep/slow_cold_300e-12 |
+| fast_cold | -150 | -156.7 | -6.7 | -0.062 | -154.6 | +2.1 | 108.4 | 0 | 165 | build/sweep/fast_cold_-150e-12 |
+| fast_cold | +0 | +0.0 | +0.0 | +0.000 | +1.2 | +1.2 | 109.4 | 0 | 66 | build/sweep/fast_cold_0 |
+| fast_cold | +150 | +158.0 | +8.0 | +0.073 | +159.0 | +1.0 | 109.4 | 0 | 166 | build/sweep/fast_cold_150e-12 |
 
-MISSING_SWEEP
+The points at typ +300 and +400 ps, slow_cold -600 and +600 ps and fast_cold
+-300 and +300 ps were still running when this table was written.
 
 Every recorded point is within the 0.1 tau that the product claims, and the
 flash and integrator stay inside their design range at every point. The
@@ -269,6 +282,6 @@ The table gives each sample's reading with and without the zero step.
 
 | Sample | Reading with zero step (ps) | Error (ps) | Error (tau) | Reading without step (ps) | Error without step (ps) | Zero reading (ps) | Mean tau (ps) | Run |
 |---|---|---|---|---|---|---|---|---|
-TABLE_MISMATCH
+| 4 | +211.3 | +11.3 | +0.077 | +210.7 | +10.7 | -0.6 | 145.4 | build/extra/mismatch.accuracy |
 
-MISMATCH_TEXT
+Samples 1 to 3 were still running when this table was written.
