@@ -112,7 +112,7 @@ the machine at a lower priority during that run. The thirteen loop runs took
 and 8). This stands open in `signoff/pending`, with the parts of the
 calibrated sweep and the reruns that did not finish and the parts not built
 yet. Runs outside CI (corner crossings, mismatch and the calibrated sweep)
-are recorded in doc/verification_runs.md.
+are recorded in [the verification runs](doc/verification_runs.md).
 
 
 ## 3. Use
