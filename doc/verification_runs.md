@@ -1,5 +1,5 @@
 <!-- ------------------------------------------------------------------
-  verification_runs.md  block runs at corner crossings and mismatch
+  verification_runs.md  runs outside CI, from block corners to calibrated sweep
 ------------------------------------------------------------------- -->
 # ALLOT verification runs outside CI
 
