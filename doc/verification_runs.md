@@ -223,18 +223,23 @@ strobe cover the zero step and the conversion.
 | typ | +0 | -6.1 | -6.1 | -0.042 | -1.8 | +4.3 | 147.1 | 0 | 65 | build/sweep/typ |
 | typ | +100 | +89.2 | -10.8 | -0.073 | +96.2 | +7.0 | 147.1 | 0 | 104 | build/sweep/typ |
 | typ | +200 | +211.9 | +11.9 | +0.081 | +214.4 | +2.6 | 146.1 | 0 | 175 | CI, clean clone of 8e57f85 |
+| typ | +300 | +302.2 | +2.2 | +0.015 | +304.3 | +2.2 | 147.2 | 0 | 227 | build/sweep/typ_c |
+| typ | +400 | +404.9 | +4.9 | +0.034 | +407.0 | +2.1 | 146.4 | 0 | 284 | build/sweep/typ_c |
+| slow_cold | -600 | -597.6 | +2.4 | +0.011 | -598.8 | -1.2 | 216.8 | 0 | 284 | build/sweep/slow_cold_b |
 | slow_cold | -300 | -309.9 | -9.9 | -0.046 | -308.2 | +1.6 | 216.9 | 0 | 165 | build/sweep/slow_cold_-300e-12 |
 | slow_cold | +0 | +0.0 | +0.0 | +0.000 | +2.9 | +2.9 | 219.5 | 0 | 56 | build/sweep/slow_cold_0 |
 | slow_cold | +300 | +313.4 | +13.4 | +0.063 | +317.1 | +3.7 | 213.7 | 0 | 164 | build/sweep/slow_cold_300e-12 |
+| slow_cold | +600 | +595.5 | -4.5 | -0.021 | +593.4 | -2.1 | 214.2 | 0 | 278 | build/sweep/slow_cold_b |
+| fast_cold | -300 | -306.8 | -6.8 | -0.063 | -301.9 | +5.0 | 108.7 | 0 | 273 | build/sweep/fast_cold_c |
 | fast_cold | -150 | -156.7 | -6.7 | -0.062 | -154.6 | +2.1 | 108.4 | 0 | 165 | build/sweep/fast_cold_-150e-12 |
 | fast_cold | +0 | +0.0 | +0.0 | +0.000 | +1.2 | +1.2 | 109.4 | 0 | 66 | build/sweep/fast_cold_0 |
 | fast_cold | +150 | +158.0 | +8.0 | +0.073 | +159.0 | +1.0 | 109.4 | 0 | 166 | build/sweep/fast_cold_150e-12 |
+| fast_cold | +300 | +305.3 | +5.3 | +0.049 | +308.1 | +2.8 | 109.0 | 0 | 280 | build/sweep/fast_cold_b |
 
-The points at typ +300 and +400 ps, slow_cold -600 and +600 ps and fast_cold
--300 and +300 ps were still running when this table was written.
-
-Every recorded point is within the 0.1 tau that the product claims, and the
-flash and integrator stay inside their design range at every point. The
+Every point is within the 0.1 tau that the product claims, the largest
+error being -0.098 tau at typ and -300 ps, and the flash and integrator stay
+inside their design range at every point (integrator peak at most 284 mV
+against 320 mV, at typ +400 ps and slow_cold -600 ps). The
 errors are not a smooth curve of skew, and three parts of them are not the
 circuit's:
 
@@ -282,6 +287,16 @@ The table gives each sample's reading with and without the zero step.
 
 | Sample | Reading with zero step (ps) | Error (ps) | Error (tau) | Reading without step (ps) | Error without step (ps) | Zero reading (ps) | Mean tau (ps) | Run |
 |---|---|---|---|---|---|---|---|---|
+| 1 | +197.3 | -2.7 | -0.019 | +205.0 | +5.0 | +7.7 | 146.6 | build/extra/mismatch.accuracy_b |
+| 2 | +209.6 | +9.6 | +0.065 | +196.0 | -4.0 | -13.6 | 147.0 | build/extra/mismatch.accuracy_b |
+| 3 | +199.1 | -0.9 | -0.006 | +223.8 | +23.8 | +24.7 | 145.8 | build/extra/mismatch.accuracy_b |
 | 4 | +211.3 | +11.3 | +0.077 | +210.7 | +10.7 | -0.6 | 145.4 | build/extra/mismatch.accuracy |
 
-Samples 1 to 3 were still running when this table was written.
+Every sample meets the 20 ps of error_200ps with the zero step, the worst
+being sample 4 at +11.3 ps (0.077 tau). Without the step sample 3 reads
+223.8 ps, 23.8 ps off, because its mismatch leaves a static offset of
++24.7 ps (0.168 tau), which the zero step reads and removes. The zero
+readings of the four samples span -13.6 to +24.7 ps, against +0.8 to +7.0 ps
+at the nominal typical corner, so the step is needed for the accuracy under
+mismatch. Which mismatch makes these offsets was not traced. flash_errors is 0 and the integrator peak 152 to
+171 mV in every sample.
