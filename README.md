@@ -109,10 +109,16 @@ wall time on 8 cores (`/usr/bin/time -v`), against the 180 CPU-minutes and
 35 minutes that CI on a 2-core machine needs. Accuracy runs outside CI shared
 the machine at a lower priority during that run. The thirteen loop runs took
 281 CPU-minutes, because the line delays need trtol = 2 (design notes 7.2
-and 8). This stands open in `signoff/pending`, with the parts of the
-calibrated sweep and the reruns that did not finish and the parts not built
-yet. Runs outside CI (corner crossings, mismatch and the calibrated sweep)
-are recorded in [the verification runs](doc/verification_runs.md).
+and 8). This stands open in `signoff/pending`, with the fine-tolerance
+reruns that did not finish and the parts not built yet.
+
+Outside CI, the calibrated accuracy run was made at nine skews at typ and
+five each at slow_cold and fast_cold across +-0.9 of full scale, and every
+point reads within 0.1 tau of the true skew (largest -0.098 tau, typ at
+-300 ps). On four mismatch samples at +200 ps the error with the zero step is
+at most 11.3 ps, against 23.8 ps without it. These runs, the corner
+crossings and the block mismatch runs are recorded in
+[the verification runs](doc/verification_runs.md).
 
 
 ## 3. Use
