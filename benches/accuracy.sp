@@ -5,14 +5,12 @@ ALLOT accuracy: calibration rings, zero step, conversion at +200 ps
 .include ../circuits/allot_core.sp
 
 .param skew   = 200p
-.param cycles = 112
-.param length = {cycles}
 .param start  = 20n
-* first falling edge of CLKA used by the calibration sequence, plus clock-to-output
-.param t0     = {start + 15.1n}
-.param tcal   = {t0 + 320n}
-.param tzero  = {tcal + length*10n}
-.param tstop  = {tzero + 5n + length*10n}
+* ring gate set through the register port, in CLKA cycles
+.param gate   = 2
+* register writes, rings (gate + 7 cycles each), zero step and conversion
+* (16 + 96 each), and the read of the first window
+.param tstop  = {start + (8*(gate + 7) + 2*112 + 16)*10n}
 
 *----------------------------------------------------------------------
 * Supply and references
@@ -35,30 +33,23 @@ Rclka  clka_s clka 50
 Rclkb  clkb_s clkb 50
 
 *----------------------------------------------------------------------
-* Calibration sequence, every change just after a falling edge of CLKA
+* Control logic, allot_ctrl through d_cosim
 *----------------------------------------------------------------------
-* ring k: selected at t0 + 40k ns, run for two cycles from t0 + 40k + 10 ns,
-* deselected a cycle after it stopped
-Vring  ring_en_s 0 pwl(0 0
-+ {t0+10n} 0 {t0+10n+50p} {vdd} {t0+30n} {vdd} {t0+30n+50p} 0
-+ {t0+50n} 0 {t0+50n+50p} {vdd} {t0+70n} {vdd} {t0+70n+50p} 0
-+ {t0+90n} 0 {t0+90n+50p} {vdd} {t0+110n} {vdd} {t0+110n+50p} 0
-+ {t0+130n} 0 {t0+130n+50p} {vdd} {t0+150n} {vdd} {t0+150n+50p} 0
-+ {t0+170n} 0 {t0+170n+50p} {vdd} {t0+190n} {vdd} {t0+190n+50p} 0
-+ {t0+210n} 0 {t0+210n+50p} {vdd} {t0+230n} {vdd} {t0+230n+50p} 0
-+ {t0+250n} 0 {t0+250n+50p} {vdd} {t0+270n} {vdd} {t0+270n+50p} 0
-+ {t0+290n} 0 {t0+290n+50p} {vdd} {t0+310n} {vdd} {t0+310n+50p} 0)
-Vsel1  cal_sel1_s 0 pwl(0 0 {t0+40n} 0 {t0+40n+50p} {vdd} {t0+80n} {vdd} {t0+80n+50p} 0)
-Vsel2  cal_sel2_s 0 pwl(0 0 {t0+80n} 0 {t0+80n+50p} {vdd} {t0+120n} {vdd} {t0+120n+50p} 0)
-Vsel3  cal_sel3_s 0 pwl(0 0 {t0+120n} 0 {t0+120n+50p} {vdd} {t0+160n} {vdd} {t0+160n+50p} 0)
-Vsel4  cal_sel4_s 0 pwl(0 0 {t0+160n} 0 {t0+160n+50p} {vdd} {t0+200n} {vdd} {t0+200n+50p} 0)
-Vsel5  cal_sel5_s 0 pwl(0 0 {t0+200n} 0 {t0+200n+50p} {vdd} {t0+240n} {vdd} {t0+240n+50p} 0)
-Vsel6  cal_sel6_s 0 pwl(0 0 {t0+240n} 0 {t0+240n+50p} {vdd} {t0+280n} {vdd} {t0+280n+50p} 0)
-Vsel7  cal_sel7_s 0 pwl(0 0 {t0+280n} 0 {t0+280n+50p} {vdd} {t0+320n} {vdd} {t0+320n+50p} 0)
-Vcal   cal_s 0 pwl(0 {vdd} {tcal} {vdd} {tcal+50p} 0)
+* power-on reset, released before the first CLKA edge
+Vrst   rst_n 0 pwl(0 0 10n 0 10.05n {vdd})
 
-* zero step from the release of CAL, 16 + 96 cycles
-Vzero  zero_s 0 pwl(0 0 {tcal} 0 {tcal+50p} {vdd} {tzero} {vdd} {tzero+50p} 0)
+Asense [rst_n clka ring_out therm7 therm6 therm5 therm4 therm3 therm2 therm1]
++      [rst_d clka_d ring_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d] sense
+.model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+
+Actrl  [rst_d clka_d ring_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d]
++      [cal_d zero_d ring_en_d cal_sel7_d cal_sel6_d cal_sel5_d cal_sel4_d cal_sel3_d cal_sel2_d cal_sel1_d] control
+.model control d_cosim simulation="ivlng" sim_args=["accuracy_ctrl.vvp"] delay=1e-12
+
+* outputs with 50 ps edges through 50 ohm, as a logic driver
+Adrive [cal_d zero_d ring_en_d cal_sel7_d cal_sel6_d cal_sel5_d cal_sel4_d cal_sel3_d cal_sel2_d cal_sel1_d]
++      [cal_s zero_s ring_en_s cal_sel7_s cal_sel6_s cal_sel5_s cal_sel4_s cal_sel3_s cal_sel2_s cal_sel1_s] drive
+.model drive dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p
 
 Rring  ring_en_s ring_en 50
 Rcal   cal_s     cal     50

@@ -1,0 +1,63 @@
+#----------------------------------------------------------------------
+# accuracy.py  accuracy bench, transistors and model in one sequence
+#----------------------------------------------------------------------
+"""Command bench of the accuracy rows.
+
+    python3 -m allot.accuracy
+
+The transistor run is benches/accuracy.sp on the corner and cells of
+sign-off, with allot_ctrl in the loop through d_cosim.  Its figures are those
+of allot.report, plus the check of each ring count against the RING_OUT
+edges inside its gate.  The block simulations of the same corner then
+parameterise the model, which runs through the same sequence; the difference
+of the mean codes of the conversion window is model_code_diff.
+"""
+
+import os
+import sys
+
+from allot import blocksim, converter, model, report, spice
+from allot.waves import read_wrdata
+
+DECK = os.path.join(spice.ROOT, "benches", "accuracy.sp")
+CONTROL_TOP = "accuracy_ctrl"
+CONTROL_SOURCES = ["benches/cosim/accuracy_ctrl.sv", "rtl/*.sv"]
+
+
+def true_skew():
+    return float(os.environ.get("SIGNOFF_SKEW", report.SKEW_ACCURACY))
+
+
+def transistor_run(folder, header, netlist):
+    spice.compile_verilog(folder, CONTROL_TOP, CONTROL_SOURCES, f"{CONTROL_TOP}.vvp")
+    spice.run(folder, "accuracy", spice.compose(DECK, header, netlist))
+    record = read_wrdata(os.path.join(folder, "accuracy.txt"))
+    figures = report.accuracy_figures(record, true_skew())
+    figures.update(converter.ring_count_check(record, converter.read_counts(os.path.join(folder, "counts.txt"))))
+    return figures
+
+
+def model_run(folder, header, netlist, mean_code):
+    """The model of this corner through the same calibration, zero step and window."""
+    params_path = blocksim.write_params(folder, header, netlist)
+    counts = model.run_model(params_path, [true_skew()], converter.MEASURED_CYCLES, os.path.join(folder, "model"))
+    model_code = float(model.mean_codes(counts)[0])
+    return {"model_mean_code": model_code, "model_code_diff": abs(model_code - mean_code)}
+
+
+def main():
+    folder, header, netlist = spice.environment()
+    spice.write_spiceinit(folder)
+    figures = transistor_run(folder, header, netlist)
+    figures.update(model_run(folder, header, netlist, figures["mean_code"]))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, blocksim.BlocksimError, model.ModelError, ValueError, OSError) as error:
+        print(f"accuracy: {error}", file=sys.stderr)
+        sys.exit(1)

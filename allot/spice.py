@@ -1,0 +1,109 @@
+#----------------------------------------------------------------------
+# spice.py  ngspice runs of the command benches
+#----------------------------------------------------------------------
+"""Decks that a command bench runs on the corner and cells of sign-off.
+
+A command bench gets the corner's models and parameters in $SIGNOFF_HEADER
+and the listed cells (the extracted delay_line, opamp, comparator) in
+$SIGNOFF_NETLIST, and runs in $SIGNOFF_DIR.  The kit's transistors are
+OpenVAF models, which ngspice loads from .spiceinit in its working folder.
+"""
+
+import glob
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OSDI_MODELS = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def environment():
+    """(folder, header, netlist) from the sign-off variables; each must exist."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SpiceError(f"not run by sign-off: {', '.join(missing)} unset")
+    folder, header, netlist = (os.environ[name] for name in names)
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise SpiceError(f"{path} does not exist")
+    return folder, header, netlist
+
+
+def write_spiceinit(folder):
+    """One thread and the kit's OpenVAF models, for every ngspice run in folder."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    for name in OSDI_MODELS:
+        path = os.path.join(osdi, name)
+        if not os.path.isfile(path):
+            raise SpiceError(f"kit model {path} does not exist")
+        lines.append(f"osdi {path}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def header_params(header):
+    """The .param lines of the header, which the deck's own defaults must not override."""
+    with open(header) as handle:
+        return [line.rstrip("\n") for line in handle if line.lower().startswith(".param")]
+
+
+def compose(deck, header, netlist, extra=()):
+    """Text of a runnable deck: title, corner, cells, the bench deck, the corner's parameters again.
+
+    The bench's relative includes are made absolute, so the run may sit in any folder.
+    """
+    with open(deck) as handle:
+        title, *body = handle.read().splitlines()
+    base = os.path.dirname(os.path.abspath(deck))
+
+    def absolute(match):
+        return f"{match.group(1)}{os.path.normpath(os.path.join(base, match.group(2)))}"
+
+    body = [re.sub(r"^(\.include\s+)(?!/)(\S+)", absolute, line, flags=re.IGNORECASE) for line in body]
+    ending = [i for i, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not ending:
+        raise SpiceError(f"{deck} has no .end line")
+    body = body[:ending[-1]]
+    lines = [title, f".include {header}", f".include {netlist}", *body, *extra, *header_params(header), ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, timeout=None):
+    """Write NAME.sp in folder and run ngspice on it in batch; raise on any error."""
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    with open(log) as handle:
+        lines = handle.read().splitlines()
+    errors = [line for line in lines if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise SpiceError(f"ngspice on {deck} failed (exit {result.returncode}): " + "; ".join(errors[:3]))
+    return lines
+
+
+def compile_verilog(folder, top, sources, output):
+    """Icarus build of a d_cosim model in folder; returns the .vvp path."""
+    files = []
+    for pattern in sources:
+        found = sorted(glob.glob(os.path.join(ROOT, pattern)))
+        if not found:
+            raise SpiceError(f"no Verilog source matches {pattern}")
+        files.extend(found)
+    path = os.path.join(folder, output)
+    result = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", path, *files],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SpiceError(f"iverilog failed on {top}: {result.stderr.strip()}")
+    return path
