@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typ
 
-.PHONY: test unit signoff skew bench sweep fine clean gds plot
+.PHONY: test unit signoff skew bench sweep fine clean gds plot model-sweep datasheet-plots
 
 # the test command of the project: unit tests, then every sign-off configuration
 test: unit signoff
@@ -46,6 +46,46 @@ sweep-%:
 	@mkdir -p build/sweep
 	signoff sim sweeps/accuracy.toml accuracy --corner $* --samples 0 --at skew=$(SWEEP_$*) --out build/sweep/$* \
 	    > build/sweep/accuracy-$*.log
+
+# the model at the skews of the sweep, each corner from its own block
+# simulations, outside CI
+model-sweep: model-sweep-typ model-sweep-slow_cold model-sweep-fast_cold
+
+model-sweep-%:
+	@mkdir -p build/model_sweep
+	ALLOT_SKEWS=$(SWEEP_$*) signoff sim sweeps/model.toml model_sweep --corner $* --samples 0 \
+	    --out build/model_sweep/$* > build/model_sweep/$*.log
+
+# datasheet curves from the runs recorded in the verification runs, section 5
+# (transistor sweep), the model sweep, the model_inl samples and the
+# integrator_ac runs of the last sign-off
+SWEEP_RUNS := \
+    build/sweep/typ_b/spec/accuracy/typ_skew_-4e-10 \
+    build/sweep/typ_b/spec/accuracy/typ_skew_-3e-10 \
+    build/sweep/typ/spec/accuracy/typ_skew_-2e-10 \
+    build/sweep/typ_b/spec/accuracy/typ_skew_-1e-10 \
+    build/sweep/typ/spec/accuracy/typ_skew_0.0 \
+    build/sweep/typ/spec/accuracy/typ_skew_1e-10 \
+    build/signoff/allot/spec/accuracy/typ \
+    build/sweep/typ_c/spec/accuracy/typ_skew_3e-10 \
+    build/sweep/typ_c/spec/accuracy/typ_skew_4e-10 \
+    build/sweep/slow_cold_b/spec/accuracy/slow_cold_skew_-6e-10 \
+    build/sweep/slow_cold_-300e-12/spec/accuracy/slow_cold_skew_-3e-10 \
+    build/sweep/slow_cold_0/spec/accuracy/slow_cold_skew_0.0 \
+    build/sweep/slow_cold_300e-12/spec/accuracy/slow_cold_skew_3e-10 \
+    build/sweep/slow_cold_b/spec/accuracy/slow_cold_skew_6e-10 \
+    build/sweep/fast_cold_c/spec/accuracy/fast_cold_skew_-3e-10 \
+    build/sweep/fast_cold_-150e-12/spec/accuracy/fast_cold_skew_-1.5e-10 \
+    build/sweep/fast_cold_0/spec/accuracy/fast_cold_skew_0.0 \
+    build/sweep/fast_cold_150e-12/spec/accuracy/fast_cold_skew_1.5e-10 \
+    build/sweep/fast_cold_b/spec/accuracy/fast_cold_skew_3e-10
+
+datasheet-plots:
+	$(PYTHON) -m allot.plots transfer doc/transfer_curve.png $(SWEEP_RUNS) \
+	    --model $(wildcard build/model_sweep/*/spec/model_sweep/*/model_sweep.csv)
+	$(PYTHON) -m allot.plots inl doc/inl_samples.png $(wildcard build/signoff/allot/spec/model_inl/*/inl.csv)
+	$(PYTHON) -m allot.plots loop_gain doc/loop_gain_slow.png \
+	    $(wildcard build/signoff/allot/spec/integrator_ac/slow_*/loop_gain.txt)
 
 # block benches at the crossing corners, then fixed-seed mismatch, outside CI.
 # The runs go one after another on three cores, and each leaves its log and

@@ -146,5 +146,10 @@ echo "cmfb_pm_deg = $&cmfb_pm_deg"
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "leak_us = $&leak_us"
+
+* loop gains for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt dmdb dmph cmdb cmph
 .endc
 .end

@@ -12,8 +12,13 @@ loop, and the host converts the code stream with both.
 Every analog block is a hand-written SPICE subcircuit on the kit's devices,
 and the delay line is drawn with the kit's PCells. The whole converter runs
 on transistors at every corner, with the extracted line in both the
-converting and the reference path. The real-number model, the control logic
-and the datasheet are not built yet.
+converting and the reference path, and in the accuracy run the control
+logic drives it through ngspice's d_cosim with Icarus. The control logic
+(allot_ctrl) is synthesisable SystemVerilog routed with the kit's stock
+OpenROAD flow, and the real-number model (allot_model) takes its
+parameters from block simulations at the same corner and mismatch sample.
+The [datasheet](doc/datasheet.md) gives the ports, the register map, the
+results and the curves.
 
 ## 1. Block diagram
 
@@ -139,6 +144,8 @@ The targets of the Makefile are listed below.
 | `make skew` | the converter at typ through calibration, zero step and conversion at +200 ps, printing the calibrated skew (`skew_ps`) |
 | `make bench BENCH=ring_line CORNER=slow_cold` | one bench at one corner |
 | `make -j3 sweep` | the calibrated error at 19 skews over three corners, outside CI |
+| `make -j3 model-sweep` | the model at the same skews and corners, from block simulations of each corner |
+| `make datasheet-plots` | the datasheet curves from the recorded runs |
 | `make extra` | block benches at the corner crossings and under mismatch, outside CI |
 
 A whole-converter record is plotted (integrator outputs against the flash
@@ -147,8 +154,10 @@ thresholds, summing nodes, code) with
 
 CI (`.ci/run`) installs the packages it needs and runs `make test`. The
 Python package needs numpy, pytest and matplotlib (`requirements.txt`).
-ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `PDK_ROOT` and
-`signoff` come with the machine image.
+ngspice (with its Icarus co-simulation library), Icarus Verilog, Yosys,
+OpenROAD with its flow scripts under `FLOW_HOME`, KLayout, Magic, Netgen,
+the IHP SG13G2 PDK under `PDK_ROOT` and `signoff` come with the machine
+image.
 
 ## 4. Contents
 
@@ -157,9 +166,12 @@ The repository is laid out as follows.
 | Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, sizes explained beside the devices |
+| `rtl/` | allot_ctrl: sequencer, ring counter, code counts and register port |
+| `model/` | allot_model, the real-number model of allot_core, and its calibration harness |
+| `flow/` | the OpenROAD flow configuration, constraints and report script of allot_ctrl |
 | `layout/` | the KLayout script that draws the delay line, and its plot |
-| `benches/` | ngspice testbenches, one a figure group |
-| `allot/` | host analysis: ring calibration, zero step, calibrated skew, bench figures, waveform plots |
+| `benches/` | ngspice testbenches, one a figure group; `model/` the block simulations of the model, `cosim/` the logic's host in the accuracy run, `logic/` the logic testbench and reset test |
+| `allot/` | host analysis: ring calibration, zero step, calibrated skew, bench figures, command benches, model figures, noise estimate, plots |
 | `tests/` | unit tests of the host analysis, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | configurations of the runs outside CI (corner crossings, mismatch) |

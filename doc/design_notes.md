@@ -389,3 +389,62 @@ Per time point the converter needs 5.8 Newton iterations on average, against
 evaluates every transistor. Replacing the rppd resistors by ideal ones in a
 diagnostic copy changed neither the iterations nor the time, so the cost is
 in the PSP transistors, which the kit's model gives no way to bypass.
+
+A sixth attempt looked at the Newton iterations themselves, on a 12-cycle
+copy of the typ loop run with `rusage all`. Of 3,621 time points, 860 (24%)
+were rejected by the truncation-error test, none by the iteration limit, so
+itl4 = 30 changed nothing (15,537 iterations either way, 107 s against 110 s).
+Loosening abstol to 1e-10 and vntol to 1e-5 saved 2% of the iterations.
+Each iteration costs about 7 ms for the 767 transistors of the run (the two
+extracted lines hold 284 of them), or 9 us for each PSP evaluation, so the
+thirteen loop runs stay near 280 CPU-minutes whatever the solver settings.
+
+## 9. Control logic, model and block simulations
+
+9.1 **Ring count closes after the gate.** The gate reaches the ring domain
+through two flops at a quarter of the ring rate, so the count stops up to 8
+ring periods after the gate closes in the CLKA domain, and a ring stopped
+with the gate would lose them. The sequencer keeps the ring running for
+four cycles after the gate, which covers rings down to 200 MHz (the bare
+ring runs at 277 MHz at slow_cold). Each ring takes GATE + 7 cycles.
+
+9.2 **Restart during the accuracy run.** The first co-simulated accuracy
+run wrote GATE and then restarted calibration, and because a restart waits
+for the running ring, ring 0 ran twice and the waveform check refused it.
+The register file leaves reset two cycles ahead of the sequencer, so the
+bench now writes GATE in the first cycle and does not restart.
+
+9.3 **Integrator not settled at the strobe.** After a 0.4 ns UP pulse
+OUTP - OUTN overshoots by about 8% (179 against 165 mV) and takes about
+10 ns to settle within 1 mV, against the 3.5 ns of the conversion-cycle
+budget (architecture, section 2.1), so the strobe samples near the peak
+(block simulation of the integrator, typ). The mean code is set by the
+charge balance of the pump, not by what the flash reads, and flash_errors
+holds the decisions to OUTP - OUTN at the strobe, so this only adds to the
+quantisation error of single cycles. It is kept, and the model leaves it
+out.
+
+9.4 **Pump gain near zero error.** The pump is not piecewise linear in the
+time error. Near e = 0 its charge per picosecond is about 6% higher than
+for long pulses, so the model's form misses by up to 2.1 ps at typ and
+2.8 ps at slow_hot (pump_misfit figures of the block simulation). With
+matched currents the mean code does not depend on the pump gain.
+
+9.5 **UP/DN mismatch on short pulses.** With 200 to 400 ps pulses the UP
+and DN charge slopes differ with a sigma of 1.8% over 12 seeds, against
+0.86% for the 2 ns steady currents of the charge_pump bench and the 2% of
+the architecture, section 3. Two seeds of the twelve lie outside 2%, and in
+seed 1 the mismatch over the reset pulse is about 6 ps of static offset,
+which the zero step removes.
+
+9.6 **Line steps with their real select drivers.** ring_line drives the
+selects from 50 ohm sources. The 2u/3u drivers of dtc_select shorten every
+rising-edge step by 0.6 ps, which the ring, averaging rising and falling
+edges, does not see. With the drivers in place the ring-to-line match is
+0.92% at typ, against 0.43% in ring_line and the 3% of tau_ring_match.
+
+9.7 **Self-inclusion of a run copy.** ngspice resolves a relative
+`.include` in its working folder first. A deck copy named like a circuit
+(integrator.sp) in the run folder was included by allot_core.sp itself and
+ngspice crashed on the recursion. The command benches name their copies
+model_*.sp and accuracy.sp.
