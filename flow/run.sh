@@ -7,6 +7,9 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 
+# two threads, so the flow shares a 2-core CI machine with the simulations
+export NUM_CORES=${NUM_CORES:-2}
+
 # flow, synthesis to the routed and filled block
 if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         > "$work/flow.log" 2>&1; then
