@@ -126,3 +126,117 @@ once, so they must be written before a restart.
 
 Other addresses read 0. The host reads M_k, n_k and n0_k and computes tau_k
 and the calibrated skew (the allot Python package, `allot.calibration`).
+
+## 5. Results
+
+Every row of the specification and every project row is listed below with
+its figure at typ and at the worst corner where it runs. Transistor rows
+simulate the delay line extracted for capacitance from the drawn layout and
+every other block as its schematic. Model rows run allot_model on
+parameters from block simulations of the same corner and mismatch sample.
+Runs are named as follows. CI 8e57f85 is the clean-clone `.ci/run` at that
+commit, whose circuits and benches are those of this release for every row
+it gives. sim 6f20258 is `signoff sim` of one bench on the files committed
+in 6f20258, at typ unless a corner is named. The model_inl figures of this
+table are of two samples (seeds 1 and 2).
+
+| Row | Limit | typ | Worst corner | Netlist | Run |
+|---|---|---|---|---|---|
+| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.10 | -1.43 (slow_cold) | extracted line | CI 8e57f85 |
+| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (slow_hot) | extracted line | CI 8e57f85 |
+| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.06 | 1.43 (slow_cold) | extracted line | CI 8e57f85 |
+| error_200ps, calibrated error at +200 ps with the zero step | <= 20 ps | 0.47 | typ only | extracted line | sim 6f20258 |
+| power, every supply and reference | <= 1.5 mW | 0.950 | typ only | extracted line | sim 6f20258 |
+| tau_ring_match | <= 3 % | 0.43 | 0.47 (fast_cold) | extracted line | CI 8e57f85 |
+| tau_min | >= 95 ps | 144.2 | 108.1 (fast_cold) | extracted line | CI 8e57f85 |
+| ring_max_freq | <= 1000 MHz | 451 | 686 (fast_cold) | extracted line | CI 8e57f85 |
+| opamp_pm_slow | >= 55 deg | | 67.5 (slow_hot) | schematic | CI 8e57f85 |
+| opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | schematic | CI 8e57f85 |
+| cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | schematic | CI 8e57f85 |
+| comparator_offset, sigma of 30 samples | <= 10 mV | 7.09 | typ only | schematic | CI 8e57f85 |
+| inl_calibrated, INL after calibration | <= 0.1 tau | 0.0076 (worst of 2 samples) | typ only | model | sim 6f20258 |
+| inl_calibrated_stretch | <= 0.05 tau | 0.0076 | typ only | model | sim 6f20258 |
+| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | model and extracted line | sim 6f20258 |
+| logic_bench, failed checks | 0 | 0 | RTL | RTL and model | sim 6f20258 |
+| logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | sim 6f20258 |
+| flow_setup, worst setup slack, 5% derate | >= 0 ns | | 0.20 (slow Liberty) | routed block | sim 6f20258 |
+| flow_hold, worst hold slack, 5% derate | >= 0 ns | | 0.075 (fast Liberty) | routed block | sim 6f20258 |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed block | sim 6f20258 |
+| calibrated_error, calibrated against true skew over +-0.9 of full scale | <= 0.1 tau | 0.040 (worst of 2 samples) | typ only | model | sim 6f20258 |
+| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line | CI 8e57f85 |
+| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | extracted line | CI 8e57f85 |
+| flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | sim 6f20258 |
+| integrator_peak_accuracy | <= 320 mV | 170 | typ only | extracted line | sim 6f20258 |
+| comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | schematic | CI 8e57f85 |
+| extra_edges, delayed CLKA | 0 | 0 | 0 | extracted line | CI 8e57f85 |
+| summing_cm, summing nodes against VCM | <= 30 mV | 11.5 | 21.7 (slow_cold, -300 ps) | extracted line | CI 8e57f85 |
+| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | extracted line | CI 8e57f85 |
+| pfd_recovery | <= 1 cycle | 0 | 0 | schematic | CI 8e57f85 |
+| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | schematic | CI 8e57f85 |
+| pfd_early_clkb | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | schematic | CI 8e57f85 |
+| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | schematic | CI 8e57f85 |
+| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | schematic | CI 8e57f85 |
+| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic | sim 6f20258 |
+| delay_line DRC and LVS | 0 errors, match | 0, match | | layout | CI 8e57f85 |
+
+In the accuracy run allot_ctrl drives CAL, ZERO, CAL_SEL and RING_EN
+through d_cosim, with a gate of 2 cycles set through the register port.
+Every ring count lies within one prescaler step of the RING_OUT periods
+inside its gate (worst 0.98 periods), and every n_k and n0_k equals the
+count of the sampled THERM in its window. The run reads 200.5 ps with the
+zero step and 206.0 ps without it, its zero step reading +5.5 ps, and its
+ring-measured cell delays are 144.7 to 146.2 ps. The model reads a mean code
+of 4.885 against 4.906 on transistors.
+
+The noise of ALLOT is an estimate from `.noise` at held operating points,
+because ngspice has no periodic noise analysis and its devices make no
+noise in transient. Each line stage is held mid-transition and its node
+noise divided by the slew of a rising edge, the comparators are taken in
+their tracking phase, the integrator with the pump idle, and the pump held
+on through the PFD reset pulse and one tau. Referred to the skew, the
+estimate is 1.7 to 3.7 ps rms per cycle and 0.31 to 0.66 ps rms for the mean
+of 96 cycles over the four corners, 0.3% of tau. Noise at the comparators is
+differenced by the loop and falls as 1/N, and most of the line's share of
+the 96-cycle figure is low-frequency device noise, which the held-point
+method overstates. The PFD gates, dtc_select and the noise of the clocks,
+supply and references are not included.
+
+The calibrated accuracy over the range was simulated on transistors at 19
+points outside CI (the verification runs, section 5). Every point reads
+within 0.1 tau, the largest error being -0.098 tau at typ and -300 ps, and
+the model at the same points stays within 0.029 tau. Part of the
+transistor error is the time step of the CI settings: at typ and +200 ps a
+rerun at reltol 1e-4 and trtol 1 moves the reading by 15.7 ps (the
+verification runs, sections 6 and 8). On four mismatch samples at +200 ps
+the error with the zero step is at most 11.3 ps.
+
+The CI run does not meet its time budget: the whole of `make test` took
+360 CPU-minutes at commit 8e57f85 against 180, because each of the thirteen
+loop runs needs about 21 CPU-minutes at the time step that the line delays
+need (design notes, section 8).
+
+## 6. Curves
+
+The transfer curve and the calibrated error of the transistor sweep and the
+model at the same skews are shown below (verification runs, sections 5 and
+8; the +200 ps point at typ is sim 6f20258 with allot_ctrl in the loop).
+
+![Transfer curve and calibrated error](transfer_curve.png)
+
+The INL before and after calibration of the model_inl samples, each from
+the block simulations of its own mismatch sample (sim 6f20258, samples 1
+and 2), is shown below.
+
+![INL before and after calibration](inl_samples.png)
+
+The integrating loop gain and the common-mode loop gain at the slow corners
+come from integrator_ac (sim 6f20258 at slow_cold and slow_hot). The phase
+margin is read at the last 0 dB crossing, 69.9 degrees at slow_cold and
+67.5 degrees at slow_hot.
+
+![Loop gain at the slow corners](loop_gain_slow.png)
+
+The drawn delay line, seven stages between two dummy stages with the MIM
+loads over them, is shown below (`make plot` from build/gds/delay_line.gds).
+
+![Delay line layout](delay_line_layout.png)

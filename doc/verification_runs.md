@@ -264,13 +264,28 @@ circuit's:
 
 The -200 ps point of the sweep and the +200 ps point of CI were rerun at typ
 with reltol 1e-4 and trtol 1 (`make fine`, the deck's fine parameter set to
-1). Both runs were stopped by the 100-minute time-out of signoff/allot.toml
-after about 75 CPU-minutes, while other runs shared the machine, and gave
-no figure. A fine run of the whole accuracy sequence takes more than 75
-CPU-minutes, against 51 to 56 for a CI run. `make fine` now runs from sweeps/accuracy.toml,
-whose tripled time-out leaves room for it, but the reruns were not repeated
-before this release, so the numerical share of the errors above is not
-measured.
+1) from the accuracy deck of commit cd0bb75, the deck of the sweep, with
+its bench sources in place of the control logic. Each run took about 155
+CPU-minutes, three times a run at the CI settings:
+
+    signoff sim sweeps/accuracy.toml accuracy --corner typ --samples 0 --at skew=-200e-12,200e-12 --at fine=1 --out build/sweep/fine
+
+The table sets each rerun beside the same point at the CI settings (reltol
+1e-3, trtol 2).
+
+| Skew (ps) | Tolerances | Mean code | Zero mean code | Reading (ps) | Error (ps) | Zero reading (ps) | tau_k (ps) | Run |
+|---|---|---|---|---|---|---|---|---|
+| -200 | CI | 2.104 | 3.521 | -207.8 | -7.8 | +3.4 | mean 147.0 | build/sweep/typ |
+| -200 | fine | 2.094 | 3.531 | -208.2 | -8.2 | +4.2 | 144.4 to 145.0 | build/sweep/fine |
+| +200 | CI | 4.958 | 3.521 | +211.9 | +11.9 | +2.6 | 144.5 to 147.9 | CI, clean clone of 8e57f85 |
+| +200 | fine | 4.885 | 3.531 | +196.2 | -3.8 | +4.4 | 144.4 to 145.0 | build/sweep/fine |
+
+At -200 ps the error is not numerical: it moves by 0.4 ps. At +200 ps the
+reading moves by 15.7 ps and the mean code by 0.073 code, so most of the
+11.9 ps of the CI run is time-step error, and the fine run reads 3.8 ps low.
+The ring-measured tau_k tighten from a 3.4 ps spread to 0.6 ps and come down
+by about 1.5 ps, which moves a reading at 200 ps by about 2 ps. The model
+reads 4.875 at +200 ps (section 8), within 0.010 code of the fine run.
 
 ## 7. Accuracy under mismatch
 
@@ -300,3 +315,49 @@ readings of the four samples span -13.6 to +24.7 ps, against +0.8 to +7.0 ps
 at the nominal typical corner, so the step is needed for the accuracy under
 mismatch. Which mismatch makes these offsets was not traced. flash_errors is 0 and the integrator peak 152 to
 171 mV in every sample.
+
+## 8. Model beside the transistor sweep
+
+The model ran at the skews and corners of section 5, each corner from its
+own block simulations (`make model-sweep`, sweeps/model.toml, runs in
+build/model_sweep, from the tree of commit 6f20258). Like the accuracy
+bench it runs the rings, the zero step of 16 ignored and 96 counted cycles,
+and one window of 16 ignored and 96 counted cycles at each skew. The
+transistor figures are those of section 5.
+
+| Corner | Skew (ps) | Transistors, mean code | Model, mean code | Difference (code) | Transistors, error (tau) | Model, error (tau) |
+|---|---|---|---|---|---|---|
+| typ | -400 | 0.729 | 0.708 | +0.021 | -0.067 | -0.029 |
+| typ | -300 | 1.396 | 1.406 | -0.010 | -0.098 | -0.023 |
+| typ | -200 | 2.104 | 2.094 | +0.010 | -0.053 | -0.026 |
+| typ | -100 | 2.812 | 2.802 | +0.010 | -0.043 | -0.008 |
+| typ | +0 | 3.490 | 3.490 | -0.000 | -0.042 | -0.010 |
+| typ | +100 | 4.156 | 4.188 | -0.031 | -0.073 | -0.003 |
+| typ | +200 | 4.958 | 4.875 | +0.083 | +0.081 | -0.006 |
+| typ | +300 | 5.562 | 5.573 | -0.010 | +0.015 | +0.002 |
+| typ | +400 | 6.281 | 6.271 | +0.010 | +0.034 | +0.009 |
+| slow_cold | -600 | 0.740 | 0.708 | +0.031 | +0.011 | +0.005 |
+| slow_cold | -300 | 2.073 | 2.104 | -0.031 | -0.046 | +0.003 |
+| slow_cold | +0 | 3.500 | 3.500 | +0.000 | +0.000 | +0.000 |
+| slow_cold | +300 | 4.969 | 4.896 | +0.073 | +0.063 | -0.003 |
+| slow_cold | +600 | 6.281 | 6.292 | -0.010 | -0.021 | -0.005 |
+| fast_cold | -300 | 0.729 | 0.719 | +0.010 | -0.063 | -0.016 |
+| fast_cold | -150 | 2.073 | 2.104 | -0.031 | -0.062 | -0.013 |
+| fast_cold | +0 | 3.500 | 3.490 | +0.010 | +0.000 | -0.010 |
+| fast_cold | +150 | 4.948 | 4.875 | +0.073 | +0.073 | -0.007 |
+| fast_cold | +300 | 6.323 | 6.271 | +0.052 | +0.049 | +0.009 |
+
+Fifteen of the nineteen points agree within 0.031 code, three steps of
+1/96. The other four lie near +1.4 tau at every corner, where the
+transistors read 0.052 to 0.083 code above the model. At typ +200 ps the
+fine rerun of section 6 reads 4.885, within 0.010 code of the model, so
+there the difference is time-step error of the CI settings, which the model
+does not have. The other three points were not rerun, so their share is not
+measured. The model's own calibrated error stays within 0.029 tau at every
+point. The remaining differences, within 0.031 code, are of the size of the
+96-cycle window's resolution, and the larger transistor errors of section 5
+also carry the short ring windows and the time step of the CI settings. Two effects of the circuit are left out of the model and bounded in
+the design notes, 9.3 and 9.4: the integrator still settling at the strobe,
+which changes single decisions but not the charge balance, and the pump's
+higher gain near zero error, about 0.1 fC of extra charge on each pulse,
+which can move the mean by about 2 ps (0.015 code) at most.
