@@ -399,6 +399,13 @@ Each iteration costs about 7 ms for the 767 transistors of the run (the two
 extracted lines hold 284 of them), or 9 us for each PSP evaluation, so the
 thirteen loop runs stay near 280 CPU-minutes whatever the solver settings.
 
+The benches added with the model and the logic raise the total. Measured
+on single `signoff sim` runs that shared the machine: accuracy with
+allot_ctrl in the loop 92 CPU-minutes (the rings now run GATE + 7 cycles
+each, design note 9.1, and the block simulations and model add 3), model_inl
+2.5 to 2.7 CPU-minutes a sample (8 samples), the flow 20 CPU-minutes with 8
+threads (CI gives it 2), noise under a minute a corner and logic 5 s.
+
 ## 9. Control logic, model and block simulations
 
 9.1 **Ring count closes after the gate.** The gate reaches the ring domain
