@@ -53,8 +53,9 @@ N = 96 conversion cycles and n0_k over N_0 = 96 zero-step cycles, each after
 The figures below come from the clean-clone run of `.ci/run` at commit
 8e57f85 (`make test`, which runs `signoff run` on signoff/allot.toml and
 signoff/delay_line.toml), except the rows marked sim 6f20258, which come
-from `signoff sim` of one bench on the files of commit 6f20258 at typ, as
-the datasheet, section 5, sets out. The delay line is drawn and extracted for
+from `signoff sim` of one bench on the files of commit 6f20258 at typ, and
+those marked CI 6f20258, read from the run folders of the clean-clone run of
+that commit, as the datasheet, section 5, sets out. The delay line is drawn and extracted for
 capacitance in every bench of both configurations, and every other block is
 simulated as its schematic. The run covers the four corners of the locked
 limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
@@ -77,7 +78,7 @@ The specification's rows come first.
 | opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | 46% | met |
 | cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | 22% | met |
 | comparator_offset, comparator 7, sigma of 30 samples | <= 10 mV | 7.09 | typ only | 29% | met |
-| inl_calibrated, model, worst of samples 1 and 2 | <= 0.1 tau (stretch 0.05) | 0.0076 | typ only | 92% | met, sim 6f20258 |
+| inl_calibrated, model, worst of 8 samples | <= 0.1 tau (stretch 0.05) | 0.0127 | typ only | 87% | met, CI 6f20258 |
 | model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | 70% | met, sim 6f20258 |
 | logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | | met, sim 6f20258 |
 | flow_setup, flow_hold, 5% derate | >= 0 ns | | 0.20 (slow), 0.075 (fast) | | met, sim 6f20258 |
@@ -91,7 +92,7 @@ The project's own rows hold the review findings.
 | integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | 12.6% | met |
 | flash_errors_accuracy, zero step and conversion | 0 cycles | 0 | typ only | | met |
 | integrator_peak_accuracy | <= 320 mV | 170 | typ only | 47% | met, sim 6f20258 |
-| calibrated_error, model, +-0.9 of full scale, worst of samples 1 and 2 | <= 0.1 tau | 0.040 | typ only | 60% | met, sim 6f20258 |
+| calibrated_error, model, +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | 60% | met, CI 6f20258 |
 | noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | 67% | met, sim 6f20258 |
 | comparator_offset_slow, comparator 7 at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | 39% | met |
 | extra_edges, on the delayed CLKA | 0 | 0 | 0 | | met |

@@ -137,8 +137,8 @@ parameters from block simulations of the same corner and mismatch sample.
 Runs are named as follows. CI 8e57f85 is the clean-clone `.ci/run` at that
 commit, whose circuits and benches are those of this release for every row
 it gives. sim 6f20258 is `signoff sim` of one bench on the files committed
-in 6f20258, at typ unless a corner is named. The model_inl figures of this
-table are of two samples (seeds 1 and 2).
+in 6f20258, at typ unless a corner is named. CI 6f20258 is the clean-clone
+`.ci/run` of that commit, read from its run folders (model_inl, 8 samples).
 
 | Row | Limit | typ | Worst corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -154,15 +154,15 @@ table are of two samples (seeds 1 and 2).
 | opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | schematic | CI 8e57f85 |
 | cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | schematic | CI 8e57f85 |
 | comparator_offset, sigma of 30 samples | <= 10 mV | 7.09 | typ only | schematic | CI 8e57f85 |
-| inl_calibrated, INL after calibration | <= 0.1 tau | 0.0076 (worst of 2 samples) | typ only | model | sim 6f20258 |
-| inl_calibrated_stretch | <= 0.05 tau | 0.0076 | typ only | model | sim 6f20258 |
+| inl_calibrated, INL after calibration, worst of 8 samples | <= 0.1 tau | 0.0127 | typ only | model | CI 6f20258 |
+| inl_calibrated_stretch | <= 0.05 tau | 0.0127 | typ only | model | CI 6f20258 |
 | model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | model and extracted line | sim 6f20258 |
 | logic_bench, failed checks | 0 | 0 | RTL | RTL and model | sim 6f20258 |
 | logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | sim 6f20258 |
 | flow_setup, worst setup slack, 5% derate | >= 0 ns | | 0.20 (slow Liberty) | routed block | sim 6f20258 |
 | flow_hold, worst hold slack, 5% derate | >= 0 ns | | 0.075 (fast Liberty) | routed block | sim 6f20258 |
 | flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed block | sim 6f20258 |
-| calibrated_error, calibrated against true skew over +-0.9 of full scale | <= 0.1 tau | 0.040 (worst of 2 samples) | typ only | model | sim 6f20258 |
+| calibrated_error, calibrated against true skew over +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | model | CI 6f20258 |
 | flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line | CI 8e57f85 |
 | integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | extracted line | CI 8e57f85 |
 | flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | sim 6f20258 |
@@ -223,9 +223,13 @@ model at the same skews are shown below (verification runs, sections 5 and
 
 ![Transfer curve and calibrated error](transfer_curve.png)
 
-The INL before and after calibration of the model_inl samples, each from
-the block simulations of its own mismatch sample (sim 6f20258, samples 1
-and 2), is shown below.
+The INL before and after calibration of the eight model_inl samples, each
+from the block simulations of its own mismatch sample (CI 6f20258), is
+shown below. Before calibration the worst sample is 0.026 tau off its
+least-squares line, and after calibration 0.013 tau. The ring-to-line match
+of the samples, with the line's real select drivers, is 0.9 to 2.1%. At the
+ends of +-0.9 of full scale the model's integrator peaks at 3.86 to 4.11
+V_LSB, just past the 4 V_LSB that the transistor rows hold inside +-300 ps.
 
 ![INL before and after calibration](inl_samples.png)
 
