@@ -92,6 +92,7 @@ The project's own rows hold the review findings.
 | integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | 12.6% | met |
 | flash_errors_accuracy, zero step and conversion | 0 cycles | 0 | typ only | | met |
 | integrator_peak_accuracy | <= 320 mV | 170 | typ only | 47% | met, sim 6f20258 |
+| ring_counts_accuracy, code_counts_accuracy, counts of allot_ctrl against the waveform | 0, 0 | 0, 0 | typ only | | met, sim 6f20258 |
 | calibrated_error, model, +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | 60% | met, CI 6f20258 |
 | noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | 67% | met, sim 6f20258 |
 | comparator_offset_slow, comparator 7 at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | 39% | met |

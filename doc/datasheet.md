@@ -166,6 +166,8 @@ in 6f20258, at typ unless a corner is named. CI 6f20258 is the clean-clone
 | flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line | CI 8e57f85 |
 | integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | extracted line | CI 8e57f85 |
 | flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | sim 6f20258 |
+| ring_counts_accuracy, counts of allot_ctrl off the waveform | 0 rings | 0 (worst 0.98 periods) | typ only | extracted line and RTL | sim 6f20258 |
+| code_counts_accuracy, n_k and n0_k off the waveform | 0 | 0 | typ only | extracted line and RTL | sim 6f20258 |
 | integrator_peak_accuracy | <= 320 mV | 170 | typ only | extracted line | sim 6f20258 |
 | comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | schematic | CI 8e57f85 |
 | extra_edges, delayed CLKA | 0 | 0 | 0 | extracted line | CI 8e57f85 |
