@@ -8,20 +8,26 @@ CORNER  ?= typ
 
 .PHONY: test unit signoff skew bench sweep fine clean gds plot model-sweep datasheet-plots
 
-# the test command of the project: unit tests, then every sign-off configuration
-test: unit signoff
+# the test command of the project: the unit tests and every sign-off
+# configuration side by side, each printed whole when it ends; the longest
+# single run (accuracy, in signoff/allot.toml) then sets the wall time
+NAMES := $(basename $(notdir $(CONFIGS)))
+
+test: gds
+	@echo "== signoff/pending, the open rows"; cat signoff/pending
+	@$(MAKE) --no-print-directory -j $(words unit $(NAMES)) --output-sync=target unit $(addprefix signoff-,$(NAMES))
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+signoff: $(addprefix signoff-,$(NAMES))
+
 # signoff ends OPEN while pending rows fail and exits non-zero on FAIL
-signoff: gds
+signoff-%: gds
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || exit 1; \
-	done
+	@echo "== signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; \
+	    [ $$status -eq 0 ] && tail -n 1 build/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # converter at the typical corner: calibration, then conversion at +200 ps
 skew:

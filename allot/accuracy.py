@@ -47,17 +47,10 @@ def model_run(folder, header, netlist, mean_code):
 
 def main():
     folder, header, netlist = spice.environment()
-    spice.write_spiceinit(folder)
     figures = transistor_run(folder, header, netlist)
     figures.update(model_run(folder, header, netlist, figures["mean_code"]))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, blocksim.BlocksimError, model.ModelError, ValueError, OSError) as error:
-        print(f"accuracy: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.command("accuracy", main, (blocksim.BlocksimError, model.ModelError)))

@@ -25,18 +25,14 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from allot import spice
+from allot.model import CELLS, NAMES
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 CIRCUITS = os.path.join(ROOT, "circuits")
 
-CELLS = 7
 PERIOD = 10e-9
-NAMES = (["period"]
-         + [f"u{k}" for k in range(1, CELLS + 1)]
-         + ["dref3", "dref4"]
-         + [f"p{k}" for k in range(CELLS + 1)]
-         + ["iup", "idn", "trst", "ios", "cint", "lambda"]
-         + [f"th{k}" for k in range(1, CELLS + 1)])
 
 LINE_MEASURES = [f"delay{c}" for c in range(CELLS + 1)] + [f"period{k}" for k in range(CELLS + 1)]
 REFERENCE_MEASURES = ["reference0", "reference1", "select0", "select1", "half_supply"]
@@ -423,20 +419,14 @@ def main(argv=None):
     parser.add_argument("--out", help="parameter file to write (default $SIGNOFF_DIR/model_params.txt)")
     args = parser.parse_args(argv)
 
-    try:
+    def run():
         unset = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
         if unset:
             raise BlocksimError(f"{', '.join(unset)} not set; run from a sign-off command bench")
-        _, results = build_params(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                                  os.environ["SIGNOFF_NETLIST"], args.out)
-    except (BlocksimError, OSError) as error:
-        print(f"blocksim: {error}", file=sys.stderr)
-        return 1
+        return build_params(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                            os.environ["SIGNOFF_NETLIST"], args.out)[1]
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return spice.command("blocksim", run, (BlocksimError,))
 
 if __name__ == "__main__":
     sys.exit(main())

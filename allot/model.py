@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from allot import calibration
+from allot import calibration, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "allot_model.sv", ROOT / "model" / "model_run.sv"]
@@ -259,18 +259,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model")
-    try:
+    def run():
         params = read_params(args.params)
-        counts = run_model(args.params, inl_skews(params), args.window, folder)
-        results = figures(params, counts)
-    except (ModelError, ValueError, OSError) as err:
-        print(f"model: {err}", file=sys.stderr)
-        return 1
+        return figures(params, run_model(args.params, inl_skews(params), args.window, folder))
 
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return spice.command("model", run, (ModelError,))
 
 if __name__ == "__main__":
     sys.exit(main())

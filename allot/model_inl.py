@@ -42,7 +42,6 @@ def write_curve(path, params, counts):
 
 def main():
     folder, header, netlist = spice.environment()
-    spice.write_spiceinit(folder)
     params_path = blocksim.write_params(folder, header, netlist)
     params = model.read_params(params_path)
 
@@ -51,15 +50,8 @@ def main():
     figures["ring_match_pct"] = ring_match_pct(params)
     figures["tau_mean_ps"] = model.unit_delay(params) * 1e12
     write_curve(os.path.join(folder, "inl.csv"), params, counts)
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, blocksim.BlocksimError, model.ModelError, ValueError, OSError) as error:
-        print(f"model_inl: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.command("model_inl", main, (blocksim.BlocksimError, model.ModelError)))

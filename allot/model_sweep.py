@@ -30,7 +30,6 @@ def skews_from(text):
 
 def main():
     folder, header, netlist = spice.environment()
-    spice.write_spiceinit(folder)
     skews = skews_from(os.environ.get("ALLOT_SKEWS", ""))
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
@@ -45,18 +44,15 @@ def main():
         handle.write("corner,skew_s,mean_code,calibrated_s,error_tau\n")
         for skew, code, reading in zip(skews, codes, calibrated):
             handle.write(f"{corner},{skew:.6e},{code:.6f},{reading:.6e},{(reading - skew) / tau:.6f}\n")
+    figures = {}
     for index, (skew, code, reading) in enumerate(zip(skews, codes, calibrated)):
-        print(f"skew{index}_ps = {skew * 1e12:.6g}")
-        print(f"mean_code{index} = {code:.6g}")
-        print(f"error{index}_tau = {(reading - skew) / tau:.6g}")
-    print(f"worst_error_tau = {max(abs(reading - skew) for skew, reading in zip(skews, calibrated)) / tau:.6g}")
-    print(f"tau_ps = {tau * 1e12:.6g}")
-    return 0
+        figures[f"skew{index}_ps"] = skew * 1e12
+        figures[f"mean_code{index}"] = code
+        figures[f"error{index}_tau"] = (reading - skew) / tau
+    figures["worst_error_tau"] = max(abs(reading - skew) for skew, reading in zip(skews, calibrated)) / tau
+    figures["tau_ps"] = tau * 1e12
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SpiceError, blocksim.BlocksimError, model.ModelError, ValueError, OSError) as error:
-        print(f"model_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(spice.command("model_sweep", main, (blocksim.BlocksimError, model.ModelError)))

@@ -20,6 +20,7 @@ import sys
 
 import numpy as np
 
+from allot import spice
 from allot.waves import crossings, read_wrdata
 
 PERIOD = 10e-9
@@ -422,15 +423,7 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except (OSError, ValueError, KeyError) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return spice.command("noise", lambda: figures(folder), (KeyError,))
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -6,16 +6,17 @@
 A command bench gets the corner's models and parameters in $SIGNOFF_HEADER
 and the listed cells (the extracted delay_line, opamp, comparator) in
 $SIGNOFF_NETLIST, and runs in $SIGNOFF_DIR.  The kit's transistors are
-OpenVAF models, which ngspice loads from .spiceinit in its working folder.
+OpenVAF models, which ngspice loads from the .spiceinit that sign-off writes
+and names in $SPICE_USERINIT_DIR, with one thread a run.
 """
 
 import glob
 import os
 import re
 import subprocess
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OSDI_MODELS = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 
 class SpiceError(RuntimeError):
@@ -33,20 +34,6 @@ def environment():
         if not os.path.isfile(path):
             raise SpiceError(f"{path} does not exist")
     return folder, header, netlist
-
-
-def write_spiceinit(folder):
-    """One thread and the kit's OpenVAF models, for every ngspice run in folder."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    osdi = os.path.join(pdk, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in OSDI_MODELS:
-        path = os.path.join(osdi, name)
-        if not os.path.isfile(path):
-            raise SpiceError(f"kit model {path} does not exist")
-        lines.append(f"osdi {path}")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 def header_params(header):
@@ -107,3 +94,17 @@ def compile_verilog(folder, top, sources, output):
     if result.returncode != 0:
         raise SpiceError(f"iverilog failed on {top}: {result.stderr.strip()}")
     return path
+
+
+def command(name, main, errors=()):
+    """Exit status of a command bench: 0 with its figures printed as NAME = VALUE,
+    or 1 with the error on stderr.  main returns the figures in print order;
+    errors are the bench's own error classes, beside ValueError and OSError."""
+    try:
+        figures = main()
+    except (SpiceError, ValueError, OSError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0

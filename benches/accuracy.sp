@@ -70,8 +70,12 @@ Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-* trtol = 2 for the ring periods and the line delays, as in loop
-.options method=trap reltol=1e-3 trtol=2 klu
+* trtol = 1: ngspice lowers trtol to 1 in any circuit with an XSPICE
+* device (the bridges and d_cosim here), so the run is at 1 and says so.
+* The bench before allot_ctrl came in had no XSPICE device and ran at 2,
+* as loop does; its +200 ps window read 4.958 against 4.885 at reltol 1e-4
+* (verification runs, section 6), 0.073 code from the model
+.options method=trap reltol=1e-3 trtol=1 klu
 
 * fine = 1 tightens the tolerances, so a rerun can show the numerical share
 .param fine = 0

@@ -151,7 +151,7 @@ The targets of the Makefile are listed below.
 
 | Target | Does |
 |---|---|
-| `make test` | the Python unit tests, then `signoff run` on every configuration in `signoff/` (the test command of CI) |
+| `make test` | the Python unit tests and `signoff run` on every configuration in `signoff/`, side by side, each printed whole when it ends (the test command of CI) |
 | `make gds` | draws build/gds/delay_line.gds with KLayout |
 | `make plot` | doc/delay_line_layout.png from the built GDS |
 | `make skew` | the converter at typ through calibration, zero step and conversion at +200 ps, printing the calibrated skew (`skew_ps`) |

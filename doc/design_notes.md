@@ -406,6 +406,31 @@ each, design note 9.1, and the block simulations and model add 3), model_inl
 2.5 to 2.7 CPU-minutes a sample (8 samples), the flow 20 CPU-minutes with 8
 threads (CI gives it 2), noise under a minute a corner and logic 5 s.
 
+**The accuracy run at trtol 1.** ngspice lowers trtol to 1 in any circuit
+that holds an XSPICE device, and prints `Reducing trtol to 1 for xspice 'A'
+devices`. Since allot_ctrl drives the converter through d_cosim and its
+bridges, the accuracy run has been at trtol 1 although its deck asked for 2;
+the deck now says 1, which runs the same time points. The bench before
+allot_ctrl came in had no XSPICE device and ran at trtol 2, and its +200 ps
+window read 4.958 against 4.885 at reltol 1e-4 and trtol 1 (verification
+runs, section 6), 0.073 code from the model and outside model_agreement, so
+the run stays at 1. A copy of the run cut at 200 ns (the start and rings 0
+and 1) took 618 CPU-seconds for 9,816 accepted and 3,752 rejected time
+points, about 31 s for each CLKA cycle with a ring running, against about
+14 s for a conversion cycle; the 72 ring cycles are about 40% of the run.
+Setting the delays of the sensing bridges to 1 fs in place of 1 ps gave the
+same time points to the count.
+
+**The run that did not finish in CI.** The CI run of commit dc08798 stopped
+at its 7200 s limit. Sign-off starts the benches in the order of
+signoff/allot.toml, and accuracy, then listed after the thirteen loop runs,
+started 24 minutes into the run and was still running 95 minutes in, with
+the faults and signoff/delay_line.toml still to come. accuracy now comes
+first in signoff/allot.toml, and `make test` runs the unit tests and both
+configurations side by side, so the wall time on a machine of eight cores is
+about that of the accuracy run. This is wall time only: the CPU time is
+unchanged, and on two cores the run would still take over three hours.
+
 ## 9. Control logic, model and block simulations
 
 9.1 **Ring count closes after the gate.** The gate reaches the ring domain
