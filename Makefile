@@ -22,11 +22,17 @@ unit:
 
 signoff: $(addprefix signoff-,$(NAMES))
 
+# Sign-off queues its runs in the order of the rows, the locked rows first:
+# in signoff/allot.toml the twelve loop runs of the sign rows, then accuracy,
+# the longest single run. Thirteen workers start accuracy at once, and its
+# command asks for a higher priority, so that it keeps a core to itself.
+JOBS_allot := $(shell n=$$(nproc); echo $$(( n > 13 ? n : 13 )))
+
 # signoff ends OPEN while pending rows fail and exits non-zero on FAIL
 signoff-%: gds
 	@mkdir -p build
 	@echo "== signoff run signoff/$*.toml"
-	@signoff run signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; \
+	@signoff run $(if $(JOBS_$*),-j $(JOBS_$*)) signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; \
 	    [ $$status -eq 0 ] && tail -n 1 build/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # converter at the typical corner: calibration, then conversion at +200 ps

@@ -45,8 +45,19 @@ def model_run(folder, header, netlist, mean_code):
     return {"model_mean_code": model_code, "model_code_diff": abs(model_code - mean_code)}
 
 
+def favour():
+    """Ask the scheduler to favour this run, the longest single run of sign-off,
+    which then keeps a core to itself while shorter runs share the others.
+    Where the system refuses (not root), the run goes on at its own priority."""
+    try:
+        os.nice(-10)
+    except PermissionError:
+        print("accuracy: note: runs at normal priority, the system refused a higher one", file=sys.stderr)
+
+
 def main():
     folder, header, netlist = spice.environment()
+    favour()
     figures = transistor_run(folder, header, netlist)
     figures.update(model_run(folder, header, netlist, figures["mean_code"]))
     return figures

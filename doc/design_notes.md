@@ -422,13 +422,17 @@ Setting the delays of the sensing bridges to 1 fs in place of 1 ps gave the
 same time points to the count.
 
 **The run that did not finish in CI.** The CI run of commit dc08798 stopped
-at its 7200 s limit. Sign-off starts the benches in the order of
-signoff/allot.toml, and accuracy, then listed after the thirteen loop runs,
-started 24 minutes into the run and was still running 95 minutes in, with
-the faults and signoff/delay_line.toml still to come. accuracy now comes
-first in signoff/allot.toml, and `make test` runs the unit tests and both
-configurations side by side, so the wall time on a machine of eight cores is
-about that of the accuracy run. This is wall time only: the CPU time is
+at its 7200 s limit. Sign-off queues its runs in the order of the rows, the
+locked rows first, so the twelve loop runs of the sign rows come before
+accuracy, and with one worker a core accuracy waited for the first of them
+to end: it started 24 minutes into the run and was still running 95 minutes
+in, with the faults and signoff/delay_line.toml still to come. `make test`
+now gives the allot configuration thirteen workers (or one a core where
+there are more), so accuracy starts with the loop runs, and the accuracy
+command asks the scheduler for a nice value of -10, so that it keeps a core
+to itself while the loop runs share the others. The unit tests and both
+configurations run side by side. On eight cores the wall time is then about
+that of the accuracy run. This is wall time only: the CPU time is
 unchanged, and on two cores the run would still take over three hours.
 
 ## 9. Control logic, model and block simulations
