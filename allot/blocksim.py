@@ -18,7 +18,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -106,6 +105,17 @@ def read_measures(log, names):
     return found
 
 
+def run_timed(argv, folder, environment):
+    """(CompletedProcess, CPU seconds of that process alone), read from its own
+    exit status, so that runs of other threads do not count."""
+    with subprocess.Popen(argv, cwd=folder, env=environment, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True) as process:
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return subprocess.CompletedProcess(argv, process.returncode, output), usage.ru_utime + usage.ru_stime
+
+
 def run_deck(name, folder, header, netlist, scale=1.0):
     """Run benches/model/NAME.sp in folder; its measures and the CPU seconds it took."""
     with open(os.path.join(DECKS, f"{name}.sp")) as handle:
@@ -118,11 +128,7 @@ def run_deck(name, folder, header, netlist, scale=1.0):
 
     # ngspice is built with OpenMP, so one thread is set here as well as in its start-up file.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", f"{run_name}.sp"], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    done, cpu = run_timed(["ngspice", "-b", f"{run_name}.sp"], folder, environment)
 
     log = os.path.join(folder, f"{run_name}.log")
     with open(log, "w") as handle:

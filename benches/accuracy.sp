@@ -9,8 +9,10 @@ ALLOT accuracy: calibration rings, zero step, conversion at +200 ps
 * ring gate set through the register port, in CLKA cycles
 .param gate   = 2
 * register writes, rings (gate + 7 cycles each), zero step and conversion
-* (16 + 96 each), and the read of the first window
-.param tstop  = {start + (8*(gate + 7) + 2*112 + 16)*10n}
+* (16 + 96 each), then 4 cycles in which allot_ctrl reads out the first
+* window (counts.txt is written at 2985 ns with a gate of 2) and the power
+* window closes one period after the last counted edge
+.param tstop  = {start + (8*(gate + 7) + 2*112 + 4)*10n}
 
 *----------------------------------------------------------------------
 * Supply and references

@@ -10,8 +10,9 @@ mkdir -p "$work"
 # two threads, so the flow shares a 2-core CI machine with the simulations
 export NUM_CORES=${NUM_CORES:-2}
 
-# flow, synthesis to the routed and filled block
-if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+# flow, synthesis to the routed and filled block; the flow's own make must
+# not inherit the flags (-j, jobserver) of a make that runs the tests
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         > "$work/flow.log" 2>&1; then
     tail -n 20 "$work/flow.log" >&2
     echo "run.sh: the flow failed, log in $work/flow.log" >&2

@@ -355,3 +355,21 @@ def test_ring_match_figure_is_the_worst_cell_wherever_it_sits(worst):
     assert results["tau_ps"] == pytest.approx(144, rel=1e-9, abs=0)
     assert results["ios_up_ps"] == pytest.approx(2e-9 * 10e-9 / 43e-6 * 1e12, rel=1e-9, abs=0)
     assert results["cint_spread_pct"] == pytest.approx(10, rel=1e-9, abs=0)
+
+
+def test_run_timed_counts_its_own_process_alone(tmp_path):
+    import threading
+    # a busy process of another thread, ending while this idle one waits,
+    # must not add its time to this one's
+    other = threading.Thread(target=blocksim.run_timed,
+                             args=(["python3", "-c", "x = sum(range(20_000_000))"], str(tmp_path), None))
+    other.start()
+    done, cpu = blocksim.run_timed(["python3", "-c", "import time; time.sleep(2); print('ok')"], str(tmp_path), None)
+    other.join()
+    assert done.returncode == 0 and done.stdout.strip() == "ok"
+    assert 0 < cpu < 0.2
+
+
+def test_run_timed_gives_the_exit_status(tmp_path):
+    done, _ = blocksim.run_timed(["python3", "-c", "import sys; sys.exit(3)"], str(tmp_path), None)
+    assert done.returncode == 3
