@@ -51,11 +51,14 @@ N = 96 conversion cycles and n0_k over N_0 = 96 zero-step cycles, each after
 ## 2. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-8e57f85 (`make test`, which runs `signoff run` on signoff/allot.toml and
-signoff/delay_line.toml), except the rows marked sim 6f20258, which come
-from `signoff sim` of one bench on the files of commit 6f20258 at typ, and
-those marked CI 6f20258, read from the run folders of the clean-clone run of
-that commit, as the datasheet, section 5, sets out. The delay line is drawn and extracted for
+6d5161d (`make test`, which runs `signoff run` on signoff/allot.toml and
+signoff/delay_line.toml), read from its report and run folders, except
+the rows of the loop at -300, 0 and +300 ps (sign, flash_errors,
+integrator_peak, extra_edges, summing_cm): in that run those loop runs
+were stopped by their time-out (design notes, section 8), so these rows
+give the clean-clone run of 8e57f85, whose circuits and loop deck are
+those of this release; the run of 4df66ff gave the same worst-corner
+figures. The delay line is drawn and extracted for
 capacitance in every bench of both configurations, and every other block is
 simulated as its schematic. The run covers the four corners of the locked
 limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
@@ -69,8 +72,8 @@ The specification's rows come first.
 | sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.10 | -1.43 (slow_cold) | 185% | met |
 | sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (slow_hot) | 96% | met |
 | sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.06 | 1.43 (slow_cold) | 185% | met |
-| error_200ps, calibrated error at +200 ps, zero step, allot_ctrl in the loop | <= 20 ps | 0.47 | typ only | 98% | met, sim 6f20258 |
-| power, every supply and reference | <= 1.5 mW | 0.950 | typ only | 37% | met, sim 6f20258 |
+| error_200ps, calibrated error at +200 ps, zero step, allot_ctrl in the loop | <= 20 ps | 0.47 | typ only | 98% | met |
+| power, every supply and reference | <= 1.5 mW | 0.950 | typ only | 37% | met |
 | tau_ring_match, extracted line | <= 3 % | 0.43 | 0.47 (fast_cold) | 84% | met |
 | tau_min, smallest step, extracted line | >= 95 ps | 144.2 | 108.1 (fast_cold) | 13.8% | met |
 | ring_max_freq, bare ring, extracted line | <= 1000 MHz | 451 | 686 (fast_cold) | 31% | met |
@@ -78,11 +81,11 @@ The specification's rows come first.
 | opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | 46% | met |
 | cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | 22% | met |
 | comparator_offset, comparator 7, sigma of 30 samples | <= 10 mV | 7.09 | typ only | 29% | met |
-| inl_calibrated, model, worst of 8 samples | <= 0.1 tau (stretch 0.05) | 0.0127 | typ only | 87% | met, CI 6f20258 |
-| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | 70% | met, sim 6f20258 |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | | met, sim 6f20258 |
-| flow_setup, flow_hold, 5% derate | >= 0 ns | | 0.20 (slow), 0.075 (fast) | | met, sim 6f20258 |
-| flow_drc, flow_antenna | 0, 0 | 0, 0 | | | met, sim 6f20258 |
+| inl_calibrated, model, worst of 8 samples | <= 0.1 tau (stretch 0.05) | 0.0127 | typ only | 87% | met |
+| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | 70% | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | | met |
+| flow_setup, flow_hold, 5% derate | >= 0 ns | | 0.20 (slow), 0.075 (fast) | | met |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 | | | met |
 
 The project's own rows hold the review findings.
 
@@ -91,10 +94,10 @@ The project's own rows hold the review findings.
 | flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | | met |
 | integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | 12.6% | met |
 | flash_errors_accuracy, zero step and conversion | 0 cycles | 0 | typ only | | met |
-| integrator_peak_accuracy | <= 320 mV | 170 | typ only | 47% | met, sim 6f20258 |
-| ring_counts_accuracy, code_counts_accuracy, counts of allot_ctrl against the waveform | 0, 0 | 0, 0 | typ only | | met, sim 6f20258 |
-| calibrated_error, model, +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | 60% | met, CI 6f20258 |
-| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | 67% | met, sim 6f20258 |
+| integrator_peak_accuracy | <= 320 mV | 170 | typ only | 47% | met |
+| ring_counts_accuracy, code_counts_accuracy, counts of allot_ctrl against the waveform | 0, 0 | 0, 0 | typ only | | met |
+| calibrated_error, model, +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | 60% | met |
+| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | 67% | met |
 | comparator_offset_slow, comparator 7 at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | 39% | met |
 | extra_edges, on the delayed CLKA | 0 | 0 | 0 | | met |
 | summing_cm, summing nodes against VCM | <= 30 mV | 11.5 | 21.7 (slow_cold, -300 ps) | 28% | met |
@@ -111,8 +114,9 @@ d_cosim, reads 200.5 ps at +200 ps with the zero step and 206.0 ps without
 it, the zero step itself reading +5.5 ps. Its ring-measured cell delays are
 144.7 to 146.2 ps, against steps of 144.2 to 144.7 ps in the ring_line
 bench on the same extracted line, and every count of the logic agrees with
-the waveform. The earlier run of 8e57f85, with bench sources for the logic,
-read 211.9 ps, most of it time-step error (verification runs, section 6). The unit delay of the drawn line
+the waveform. The earlier run of 8e57f85, with bench sources for the logic and
+no XSPICE device, ran at trtol = 2 and read 211.9 ps, most of it time-step
+error (verification runs, section 6). The unit delay of the drawn line
 is 144 ps at typ, 108 ps at fast_cold and 200 to 215 ps at the slow
 corners (ring_line). The comparator offset at slow_cold is 6.07 mV, and the
 decision takes 103 to 155 ps from the strobe to the latch node at 1 mV. The
@@ -123,12 +127,15 @@ reset-delay rppd drawn 15 um long in place of 1.5 um lengthens t_rst of the
 model and fails pfd_reset_window (351 ps at typ), and conversion windows
 that latch before their last cycle fail the logic bench (41 failures).
 
-The clean-clone run took 360 CPU-minutes of user time and 79 minutes of
-wall time on 8 cores (`/usr/bin/time -v`), against the 180 CPU-minutes and
-35 minutes that CI on a 2-core machine needs. Accuracy runs outside CI shared
-the machine at a lower priority during that run. The thirteen loop runs took
-281 CPU-minutes, because the line delays need trtol = 2 (design notes 7.2
-and 8). This stands open in `signoff/pending` after six attempts.
+The clean-clone runs of 4df66ff and 6d5161d took about 500 CPU-minutes of
+user time and 1 h 49 to 1 h 53 min of wall time on 8 cores (`/usr/bin/time -v`),
+against the 180 CPU-minutes that CI on a 2-core machine needs; runs
+outside CI shared the machine during both. The thirteen loop runs take
+about 280 CPU-minutes, because the line delays need trtol = 2, and
+accuracy about 100, because ngspice runs a circuit with XSPICE devices at
+trtol = 1 (design notes 7.2 and 8). This stands open in `signoff/pending`
+after six attempts. `make test` starts accuracy with the first loop runs,
+so the wall time is about that of the accuracy run.
 
 Outside CI, the calibrated accuracy run was made at nine skews at typ and
 five each at slow_cold and fast_cold across +-0.9 of full scale, and every

@@ -134,52 +134,53 @@ its figure at typ and at the worst corner where it runs. Transistor rows
 simulate the delay line extracted for capacitance from the drawn layout and
 every other block as its schematic. Model rows run allot_model on
 parameters from block simulations of the same corner and mismatch sample.
-Runs are named as follows. CI 8e57f85 is the clean-clone `.ci/run` at that
-commit, whose circuits and benches are those of this release for every row
-it gives. sim 6f20258 is `signoff sim` of one bench on the files committed
-in 6f20258, at typ unless a corner is named. CI 6f20258 is the clean-clone
-`.ci/run` of that commit, read from its run folders (model_inl, 8 samples).
+CI 6d5161d is the clean-clone `.ci/run` of commit 6d5161d (`make test`), read
+from its report and run folders. In that run the loop runs at -300, 0
+and +300 ps were stopped by their time-out (design notes, section 8), so
+their rows give CI 8e57f85, the clean-clone run of that commit, whose
+circuits and loop deck are those of this release; the clean-clone run of
+4df66ff gave the same worst-corner figures.
 
 | Row | Limit | typ | Worst corner | Netlist | Run |
 |---|---|---|---|---|---|
 | sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.10 | -1.43 (slow_cold) | extracted line | CI 8e57f85 |
 | sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (slow_hot) | extracted line | CI 8e57f85 |
 | sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.06 | 1.43 (slow_cold) | extracted line | CI 8e57f85 |
-| error_200ps, calibrated error at +200 ps with the zero step | <= 20 ps | 0.47 | typ only | extracted line | sim 6f20258 |
-| power, every supply and reference | <= 1.5 mW | 0.950 | typ only | extracted line | sim 6f20258 |
-| tau_ring_match | <= 3 % | 0.43 | 0.47 (fast_cold) | extracted line | CI 8e57f85 |
-| tau_min | >= 95 ps | 144.2 | 108.1 (fast_cold) | extracted line | CI 8e57f85 |
-| ring_max_freq | <= 1000 MHz | 451 | 686 (fast_cold) | extracted line | CI 8e57f85 |
-| opamp_pm_slow | >= 55 deg | | 67.5 (slow_hot) | schematic | CI 8e57f85 |
-| opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | schematic | CI 8e57f85 |
-| cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | schematic | CI 8e57f85 |
-| comparator_offset, sigma of 30 samples | <= 10 mV | 7.09 | typ only | schematic | CI 8e57f85 |
-| inl_calibrated, INL after calibration, worst of 8 samples | <= 0.1 tau | 0.0127 | typ only | model | CI 6f20258 |
-| inl_calibrated_stretch | <= 0.05 tau | 0.0127 | typ only | model | CI 6f20258 |
-| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | model and extracted line | sim 6f20258 |
-| logic_bench, failed checks | 0 | 0 | RTL | RTL and model | sim 6f20258 |
-| logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | sim 6f20258 |
-| flow_setup, worst setup slack, 5% derate | >= 0 ns | | 0.20 (slow Liberty) | routed block | sim 6f20258 |
-| flow_hold, worst hold slack, 5% derate | >= 0 ns | | 0.075 (fast Liberty) | routed block | sim 6f20258 |
-| flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed block | sim 6f20258 |
-| calibrated_error, calibrated against true skew over +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | model | CI 6f20258 |
+| error_200ps, calibrated error at +200 ps with the zero step | <= 20 ps | 0.47 | typ only | extracted line | CI 6d5161d |
+| power, every supply and reference | <= 1.5 mW | 0.950 | typ only | extracted line | CI 6d5161d |
+| tau_ring_match | <= 3 % | 0.43 | 0.47 (fast_cold) | extracted line | CI 6d5161d |
+| tau_min | >= 95 ps | 144.2 | 108.1 (fast_cold) | extracted line | CI 6d5161d |
+| ring_max_freq | <= 1000 MHz | 451 | 686 (fast_cold) | extracted line | CI 6d5161d |
+| opamp_pm_slow | >= 55 deg | | 67.5 (slow_hot) | schematic | CI 6d5161d |
+| opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | schematic | CI 6d5161d |
+| cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | schematic | CI 6d5161d |
+| comparator_offset, sigma of 30 samples | <= 10 mV | 7.09 | typ only | schematic | CI 6d5161d |
+| inl_calibrated, INL after calibration, worst of 8 samples | <= 0.1 tau | 0.0127 | typ only | model | CI 6d5161d |
+| inl_calibrated_stretch | <= 0.05 tau | 0.0127 | typ only | model | CI 6d5161d |
+| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | model and extracted line | CI 6d5161d |
+| logic_bench, failed checks | 0 | 0 | RTL | RTL and model | CI 6d5161d |
+| logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | CI 6d5161d |
+| flow_setup, worst setup slack, 5% derate | >= 0 ns | | 0.20 (slow Liberty) | routed block | CI 6d5161d |
+| flow_hold, worst hold slack, 5% derate | >= 0 ns | | 0.075 (fast Liberty) | routed block | CI 6d5161d |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed block | CI 6d5161d |
+| calibrated_error, calibrated against true skew over +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | model | CI 6d5161d |
 | flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line | CI 8e57f85 |
 | integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | extracted line | CI 8e57f85 |
-| flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | sim 6f20258 |
-| ring_counts_accuracy, counts of allot_ctrl off the waveform | 0 rings | 0 (worst 0.98 periods) | typ only | extracted line and RTL | sim 6f20258 |
-| code_counts_accuracy, n_k and n0_k off the waveform | 0 | 0 | typ only | extracted line and RTL | sim 6f20258 |
-| integrator_peak_accuracy | <= 320 mV | 170 | typ only | extracted line | sim 6f20258 |
-| comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | schematic | CI 8e57f85 |
+| flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | CI 6d5161d |
+| ring_counts_accuracy, counts of allot_ctrl off the waveform | 0 rings | 0 (worst 0.98 periods) | typ only | extracted line and RTL | CI 6d5161d |
+| code_counts_accuracy, n_k and n0_k off the waveform | 0 | 0 | typ only | extracted line and RTL | CI 6d5161d |
+| integrator_peak_accuracy | <= 320 mV | 170 | typ only | extracted line | CI 6d5161d |
+| comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | schematic | CI 6d5161d |
 | extra_edges, delayed CLKA | 0 | 0 | 0 | extracted line | CI 8e57f85 |
 | summing_cm, summing nodes against VCM | <= 30 mV | 11.5 | 21.7 (slow_cold, -300 ps) | extracted line | CI 8e57f85 |
-| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | extracted line | CI 8e57f85 |
-| pfd_recovery | <= 1 cycle | 0 | 0 | schematic | CI 8e57f85 |
-| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | schematic | CI 8e57f85 |
-| pfd_early_clkb | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | schematic | CI 8e57f85 |
-| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | schematic | CI 8e57f85 |
-| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | schematic | CI 8e57f85 |
-| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic | sim 6f20258 |
-| delay_line DRC and LVS | 0 errors, match | 0, match | | layout | CI 8e57f85 |
+| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | extracted line | CI 6d5161d |
+| pfd_recovery | <= 1 cycle | 0 | 0 | schematic | CI 6d5161d |
+| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | schematic | CI 6d5161d |
+| pfd_early_clkb | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | schematic | CI 6d5161d |
+| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | schematic | CI 6d5161d |
+| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | schematic | CI 6d5161d |
+| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic | CI 6d5161d |
+| delay_line DRC and LVS | 0 errors, match | 0, match | | layout | CI 6d5161d |
 
 In the accuracy run allot_ctrl drives CAL, ZERO, CAL_SEL and RING_EN
 through d_cosim, with a gate of 2 cycles set through the register port.
@@ -212,10 +213,10 @@ rerun at reltol 1e-4 and trtol 1 moves the reading by 15.7 ps (the
 verification runs, sections 6 and 8). On four mismatch samples at +200 ps
 the error with the zero step is at most 11.3 ps.
 
-The CI run does not meet its time budget: the whole of `make test` took
-360 CPU-minutes at commit 8e57f85 against 180, because each of the thirteen
-loop runs needs about 21 CPU-minutes at the time step that the line delays
-need (design notes, section 8).
+The CI run does not meet its time budget: the whole of `make test` takes
+about 500 CPU-minutes against 180, because each of the thirteen loop runs
+needs about 21 CPU-minutes at the time step that the line delays need,
+and the accuracy run about 100 at trtol = 1 (design notes, section 8).
 
 ## 6. Curves
 

@@ -450,6 +450,17 @@ count in their CPU figure), and ends 4 cycles after the conversion window
 in place of 16: allot_ctrl writes counts.txt at 2985 ns, and the last
 counted edge is at 2980 ns.
 
+**Loop runs stopped by their time-out.** The clean-clone run of 6d5161d
+took 1 h 49 min and 468 CPU-minutes, and its accuracy run again took 103
+CPU-minutes in 107 minutes, with the same figures as before (error 0.47 ps,
+model_code_diff 0.021, every count right). But eleven of the twelve loop
+runs of the sign rows were stopped by the bench's 60-minute time-out, which
+counts wall time: three fine-tolerance accuracy runs outside CI shared the
+machine from another session, and with thirteen workers each loop run had
+about a third of a core. In the run of 4df66ff, with those runs held for its
+first hour, the loop runs ended about 40 minutes in. The loop's time-out is
+now 120 minutes. That change has not been through a clean-clone run.
+
 ## 9. Control logic, model and block simulations
 
 9.1 **Ring count closes after the gate.** The gate reaches the ring domain
