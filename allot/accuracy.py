@@ -58,9 +58,9 @@ def favour():
 def main():
     folder, header, netlist = spice.environment()
     favour()
-    # the block simulations need no transistor figure, so they run beside
-    # the long transient, each ngspice run on one thread
-    with ThreadPoolExecutor(2) as pool:
+    # the block simulations need no transistor figure, so one worker runs
+    # them beside the long transient, each ngspice run on one thread
+    with ThreadPoolExecutor(1) as pool:
         params = pool.submit(blocksim.write_params, folder, header, netlist)
         figures = transistor_run(folder, header, netlist)
         params_path = params.result()

@@ -434,5 +434,6 @@ def main(argv=None):
 
     return spice.command("blocksim", run, (BlocksimError,))
 
+
 if __name__ == "__main__":
     sys.exit(main())

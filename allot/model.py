@@ -265,5 +265,6 @@ def main(argv=None):
 
     return spice.command("model", run, (ModelError,))
 
+
 if __name__ == "__main__":
     sys.exit(main())

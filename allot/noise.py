@@ -425,5 +425,6 @@ def main(argv):
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
     return spice.command("noise", lambda: figures(folder), (KeyError,))
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
