@@ -109,7 +109,7 @@ The project's own rows hold the review findings.
 | pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | 60% | met |
 | delay_line, DRC and LVS | 0 errors, match | 0, match | | | met |
 
-The accuracy run at typ, with allot_ctrl driving the calibration through
+The accuracy run at typ of the clean clone of 6d5161d (extracted line), with allot_ctrl driving the calibration through
 d_cosim, reads 200.5 ps at +200 ps with the zero step and 206.0 ps without
 it, the zero step itself reading +5.5 ps. Its ring-measured cell delays are
 144.7 to 146.2 ps, against steps of 144.2 to 144.7 ps in the ring_line
