@@ -182,7 +182,7 @@ circuits and loop deck are those of this release; the clean-clone run of
 | noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic | CI 6d5161d |
 | delay_line DRC and LVS | 0 errors, match | 0, match | | layout | CI 6d5161d |
 
-In the accuracy run of CI 6d5161d (extracted line, RTL through d_cosim) allot_ctrl drives CAL, ZERO, CAL_SEL and RING_EN
+In the accuracy run of CI 6d5161d (extracted line and RTL) allot_ctrl drives CAL, ZERO, CAL_SEL and RING_EN
 through d_cosim, with a gate of 2 cycles set through the register port.
 Every ring count lies within one prescaler step of the RING_OUT periods
 inside its gate (worst 0.98 periods), and every n_k and n0_k equals the
