@@ -6,14 +6,24 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER  ?= typ
 
-.PHONY: test unit signoff skew bench sweep fine clean gds plot model-sweep datasheet-plots
+.PHONY: test unit signoff skew bench sweep fine clean gds plot model-sweep datasheet-plots setup
+
+# Python packages of the host analysis, installed once per requirements.txt
+SETUP := build/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # the test command of the project: the unit tests and every sign-off
 # configuration side by side, each printed whole when it ends; the longest
 # single run (accuracy, in signoff/allot.toml) then sets the wall time
 NAMES := $(basename $(notdir $(CONFIGS)))
 
-test: gds
+test: gds $(SETUP)
 	@echo "== signoff/pending, the open rows"; cat signoff/pending
 	@$(MAKE) --no-print-directory -j $(words unit $(NAMES)) --output-sync=target unit $(addprefix signoff-,$(NAMES))
 
@@ -29,15 +39,17 @@ signoff: $(addprefix signoff-,$(NAMES))
 JOBS_allot := $(shell n=$$(nproc); echo $$(( n > 13 ? n : 13 )))
 
 # signoff ends OPEN while pending rows fail and exits non-zero on FAIL
-signoff-%: gds
+signoff-%: gds $(SETUP)
 	@mkdir -p build
 	@echo "== signoff run signoff/$*.toml"
 	@signoff run $(if $(JOBS_$*),-j $(JOBS_$*)) signoff/$*.toml > build/signoff-$*.log 2>&1; status=$$?; cat build/signoff-$*.log; \
 	    [ $$status -eq 0 ] && tail -n 1 build/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-# converter at the typical corner: calibration, then conversion at +200 ps
-skew:
-	signoff sim signoff/allot.toml accuracy --corner typ
+# converter at the typical corner: rings, zero step and conversion at +200 ps
+skew: gds $(SETUP)
+	@mkdir -p build
+	signoff sim signoff/allot.toml accuracy --corner typ --out build/skew > build/skew.log; status=$$?; \
+	    cat build/skew.log; grep -E '^ *skew_ps' build/skew.log; exit $$status
 
 # calibrated error across +-0.9 of full scale, outside CI; make -j3 sweep
 # runs the three corners side by side, each in its own folder
@@ -49,12 +61,12 @@ sweep: sweep-typ sweep-slow_cold sweep-fast_cold
 
 # the +200 ps point of CI and the -200 ps sweep point at reltol 1e-4 and
 # trtol 1, for the numerical share of their errors
-fine:
+fine: gds $(SETUP)
 	@mkdir -p build/sweep
 	signoff sim sweeps/accuracy.toml accuracy --corner typ --samples 0 --at skew=-200e-12,200e-12 --at fine=1 \
 	    --out build/sweep/fine > build/sweep/accuracy-fine.log
 
-sweep-%:
+sweep-%: gds $(SETUP)
 	@mkdir -p build/sweep
 	signoff sim sweeps/accuracy.toml accuracy --corner $* --samples 0 --at skew=$(SWEEP_$*) --out build/sweep/$* \
 	    > build/sweep/accuracy-$*.log
@@ -63,7 +75,7 @@ sweep-%:
 # simulations, outside CI
 model-sweep: model-sweep-typ model-sweep-slow_cold model-sweep-fast_cold
 
-model-sweep-%:
+model-sweep-%: gds $(SETUP)
 	@mkdir -p build/model_sweep
 	ALLOT_SKEWS=$(SWEEP_$*) signoff sim sweeps/model.toml model_sweep --corner $* --samples 0 \
 	    --out build/model_sweep/$* > build/model_sweep/$*.log
@@ -92,7 +104,7 @@ SWEEP_RUNS := \
     build/sweep/fast_cold_150e-12/spec/accuracy/fast_cold_skew_1.5e-10 \
     build/sweep/fast_cold_b/spec/accuracy/fast_cold_skew_3e-10
 
-datasheet-plots:
+datasheet-plots: $(SETUP)
 	$(PYTHON) -m allot.plots transfer doc/transfer_curve.png $(SWEEP_RUNS) \
 	    --model $(wildcard build/model_sweep/*/spec/model_sweep/*/model_sweep.csv)
 	$(PYTHON) -m allot.plots inl doc/inl_samples.png $(wildcard build/signoff/allot/spec/model_inl/*/inl.csv)
@@ -111,7 +123,7 @@ EXTRA_RUN      = /usr/bin/time -f "$(1): %U s user, %S s system, %e s wall" -o $
 
 .PHONY: extra
 
-extra: gds
+extra: gds $(SETUP)
 	@mkdir -p $(EXTRA)
 	@rm -f $(EXTRA)/failed
 	@for corner in $(CROSSINGS); do \
@@ -128,7 +140,7 @@ extra: gds
 	@if [ -s $(EXTRA)/failed ]; then echo "runs with failures:"; cat $(EXTRA)/failed; exit 1; fi
 
 # one bench at one corner, e.g. make bench BENCH=ring_line CORNER=slow_cold
-bench:
+bench: gds $(SETUP)
 	signoff sim signoff/allot.toml $(BENCH) --corner $(CORNER)
 
 # drawn delay line and its picture

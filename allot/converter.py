@@ -90,6 +90,11 @@ def conversion_edges(record, settling=SETTLING_CYCLES, cycles=MEASURED_CYCLES):
     return counted_edges(record, calibration_end(record), np.inf, settling, cycles, "after CAL fell")
 
 
+def release_edges(record, settling=SETTLING_CYCLES, cycles=MEASURED_CYCLES):
+    """Rising CLKA edges of the measured cycles after CAL falls, whatever ZERO does."""
+    return counted_edges(record, calibration_end(record), np.inf, settling, cycles, "after CAL fell")
+
+
 def cycle_period(edges):
     """CLKA period (s), from the measured edges."""
     return float(np.median(np.diff(edges)))
@@ -268,5 +273,110 @@ def ring_count_check(record, counts, step=RING_COUNT_STEP):
     windows = {"n": conversion_edges(record), "n0_": zero_edges(record)}
     for prefix, edges in windows.items():
         for k, inserted in enumerate(insertion_counts(record, edges), start=1):
+            code_errors += count_value(counts, f"{prefix}{k}") != inserted
+    return {"ring_count_errors": ring_errors, "ring_count_worst": worst, "code_count_errors": code_errors}
+
+
+#----------------------------------------------------------------------
+# Calibration rings of the split accuracy bench
+#----------------------------------------------------------------------
+# A ring record starts its ring just after a falling edge of CLKA and is
+# measured over the eight whole CLKA cycles that follow the first one.
+RING_WINDOW_DELAY = 5e-9
+RING_WINDOW = 80e-9
+
+
+def ring_period(record, delay=RING_WINDOW_DELAY, window=RING_WINDOW):
+    """Mean RING_OUT period (s) over the window after RING_EN rises."""
+    half = supply(record) / 2
+    enabled = crossings(record.time, record[RING_EN], half, rising=True)
+    if len(enabled) != 1:
+        raise ValueError(f"RING_EN rose {len(enabled)} times, need once")
+    start = enabled[0] + delay
+    end = start + window
+    if record.time[-1] < end:
+        raise ValueError(f"record ends at {record.time[-1]:.4e} s, inside the ring window to {end:.4e} s")
+    edges = crossings(record.time, record[RING_OUT], half, rising=True)
+    inside = edges[(edges >= start) & (edges < end)]
+    if len(inside) < 3:
+        raise ValueError(f"{len(inside)} RING_OUT edges in the ring window; the ring did not run")
+    return float((inside[-1] - inside[0]) / (len(inside) - 1))
+
+
+def ring_delays(periods):
+    """tau_1 .. tau_7 (s) from ring periods P_0 .. P_7, as the host computes them."""
+    return calibration.cell_delays(calibration.counts_from_periods(periods))
+
+
+def ring_pull(running, held):
+    """Largest relative change (fraction) of any tau_k, clocks running against held.
+
+    Both are ring periods P_0 .. P_7 (s); tau_k = (P_k - P_0) / 2 is taken
+    from the periods directly, so no counter quantum enters the figure.
+    """
+    for name, periods in (("running", running), ("held", held)):
+        if len(periods) != calibration.CELLS + 1 or not all(p > 0 for p in periods):
+            raise ValueError(f"clocks {name}: need eight positive ring periods, got {periods}")
+    tau_running = [(p - running[0]) / 2 for p in running[1:]]
+    tau_held = [(p - held[0]) / 2 for p in held[1:]]
+    if any(tau <= 0 for tau in tau_held + tau_running):
+        raise ValueError("a ring with a cell inserted ran no slower than the bare ring")
+    changes = [abs(r - h) / h for r, h in zip(tau_running, tau_held)]
+    worst = max(range(len(changes)), key=changes.__getitem__)
+    return changes[worst], worst + 1
+
+
+#----------------------------------------------------------------------
+# Counts of the control logic in the sequence bench
+#----------------------------------------------------------------------
+def resampled_ring_edges(record, opened, closed):
+    """RING_OUT rising edges in (opened, closed], the ring-domain gate edges.
+
+    Both gate edges come from a prescaler flop clocked by a RING_OUT edge
+    that the bridge passes on a little later, so an edge that clocks the
+    opening is left out and the one that clocks the closing is counted.
+    """
+    if not closed > opened:
+        raise ValueError(f"gate closes at {closed:.4e} s, not after it opens at {opened:.4e} s")
+    half = supply(record) / 2
+    edges = crossings(record.time, record[RING_OUT], half, rising=True)
+    return int(np.count_nonzero((edges > opened) & (edges <= closed)))
+
+
+def window_codes(record, opened, cycles):
+    """n_1 .. n_7 over the first cycles rising CLKA edges after opened (s)."""
+    half = supply(record) / 2
+    edges = crossings(record.time, record[CLKA], half, rising=True)
+    edges = edges[edges > opened][:cycles]
+    if len(edges) < cycles:
+        raise ValueError(f"{len(edges)} CLKA cycles after {opened:.4e} s, need {cycles}")
+    return insertion_counts(record, edges)
+
+
+def sequence_check(record, counts, rings):
+    """Counts of allot_ctrl held exactly against the record.
+
+    counts holds what the host read and wrote (times in ns): for each ring k
+    in rings, m{k} and the resampled gate edges gate_open{k} and
+    gate_close{k}; the zero step's and the first window's opening times and
+    lengths with n0_{k} and n{k}.
+    """
+    ring_errors = 0
+    worst = 0
+    for k in rings:
+        opened = count_value(counts, f"gate_open{k}") * 1e-9
+        closed = count_value(counts, f"gate_close{k}") * 1e-9
+        seen = resampled_ring_edges(record, opened, closed)
+        if seen == 0:
+            raise ValueError(f"ring {k} has no RING_OUT edge between its resampled gate edges")
+        miss = abs(count_value(counts, f"m{k}") - seen)
+        worst = max(worst, miss)
+        ring_errors += miss != 0
+
+    code_errors = 0
+    for prefix, window in (("n0_", "zero"), ("n", "window")):
+        opened = count_value(counts, f"{window}_open") * 1e-9
+        cycles = int(count_value(counts, f"{window}_cycles"))
+        for k, inserted in enumerate(window_codes(record, opened, cycles), start=1):
             code_errors += count_value(counts, f"{prefix}{k}") != inserted
     return {"ring_count_errors": ring_errors, "ring_count_worst": worst, "code_count_errors": code_errors}

@@ -47,13 +47,20 @@ def loop_figures(record):
 
 
 def accuracy_figures(record, true_skew=SKEW_ACCURACY):
-    zero_edges = converter.zero_edges(record)
-    edges = converter.conversion_edges(record)
-    delays = converter.cell_delays(record)
+    """Figures of one record holding the rings, the zero step and the conversion."""
+    return window_figures(record, converter.zero_edges(record), record, converter.conversion_edges(record),
+                          converter.cell_delays(record), true_skew)
 
+
+def window_figures(zero_record, zero_edges, record, edges, delays, true_skew=SKEW_ACCURACY):
+    """Accuracy figures from the zero-step and conversion windows and the cell delays.
+
+    The two windows may come from one record or from two; power is taken over
+    the conversion window.
+    """
     # skew against the zero step and against half the line
     inserted = converter.insertion_counts(record, edges)
-    zero_inserted = converter.insertion_counts(record, zero_edges)
+    zero_inserted = converter.insertion_counts(zero_record, zero_edges)
     skew = calibration.zeroed_skew(inserted, len(edges), zero_inserted, len(zero_edges), delays)
     nozero = calibration.calibrated_skew(inserted, len(edges), delays)
     zero = calibration.calibrated_skew(zero_inserted, len(zero_edges), delays)
@@ -62,12 +69,12 @@ def accuracy_figures(record, true_skew=SKEW_ACCURACY):
     power, _ = converter.source_power(record, POWER_SOURCES, edges[0], edges[-1] + period)
 
     # flash over both counted windows
-    zero_flash = converter.flash_check(record, zero_edges)
+    zero_flash = converter.flash_check(zero_record, zero_edges)
     flash = converter.flash_check(record, edges)
 
     figures = {
         "mean_code": converter.mean_code(record, edges),
-        "zero_mean_code": converter.mean_code(record, zero_edges),
+        "zero_mean_code": converter.mean_code(zero_record, zero_edges),
         "skew_ps": skew * 1e12,
         "error_ps": abs(skew - true_skew) * 1e12,
         "skew_nozero_ps": nozero * 1e12,

@@ -24,6 +24,21 @@ XMP2 OUT MID VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd
 .ends allot_core_buffer
 
 *----------------------------------------------------------------------
+* Line input buffer, held low while EN is low
+*----------------------------------------------------------------------
+* Holds both line inputs static during calibration, so no clock edge
+* reaches the ring's path or the loads on its output.
+.subckt allot_core_line_buffer IN EN OUT VDD VSS
+* stacked pull-down twice as wide, for the drive of the plain buffer
+XMN1 MID IN  NS  VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMN0 NS  EN  VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMP1 MID IN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMP0 MID EN  VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMN2 OUT MID VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMP2 OUT MID VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+.ends allot_core_line_buffer
+
+*----------------------------------------------------------------------
 * Converter
 *----------------------------------------------------------------------
 .subckt allot_core CLKA CLKB IBIAS VREFP VREFN VCM CAL ZERO
@@ -40,8 +55,15 @@ XZB  CLKB  CLKA ZERO ZEROB CLKB_ZMUX VDD VSS tg_mux
 XZA  CLKA  CLKB VSS  VDD   CLKA_ZMUX VDD VSS tg_mux
 
 * line buffers, one each, so both line inputs see equal drive
-XBLA CLKA_ZMUX CLKA_LINE VDD VSS allot_core_buffer
-XBLB CLKB_ZMUX CLKB_LINE VDD VSS allot_core_buffer
+* Both are held low while CAL is high, the same gating in both paths.
+XCN  CALB  CAL     VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
+XCP  CALB  CAL     VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XBLA CLKA_ZMUX CALB CLKA_LINE VDD VSS allot_core_line_buffer
+XBLB CLKB_ZMUX CALB CLKB_LINE VDD VSS allot_core_line_buffer
+
+* quiet-test input of dtc_select on CLKA_LINE, and its twin on CLKB_LINE
+XQN  QUIETB CLKB_LINE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XQP  QUIETB CLKB_LINE VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * logic buffers
 XBCA CLKA CLKA_LOGIC VDD VSS allot_core_buffer
@@ -57,7 +79,7 @@ XREF  CLKB_LINE CKB_D VDD VSS ref_line
 XRING TAP RING_EN RING RING_OUT VDD VSS ring_return
 XSEL  THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1
 +     CAL_SEL7 CAL_SEL6 CAL_SEL5 CAL_SEL4 CAL_SEL3 CAL_SEL2 CAL_SEL1
-+     CAL CLKA_LOGIC CKA_D SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 VDD VSS dtc_select
++     CAL CLKA_LINE CKA_D SEL7 SEL6 SEL5 SEL4 SEL3 SEL2 SEL1 VDD VSS dtc_select
 
 * detector and pump
 XCLR CLKA_LOGIC CLKB_LOGIC CAL CLR CALD VDD VSS pfd_clear

@@ -1,18 +1,15 @@
-ALLOT accuracy: calibration rings, zero step, conversion at +200 ps
+ALLOT sequence: allot_ctrl drives allot_core through d_cosim
 *----------------------------------------------------------------------
-* accuracy.sp  calibrated skew and power in one transient
+* sequence.sp  two rings, zero step and a window, shortest settings
 *----------------------------------------------------------------------
-.include ../circuits/allot_core.sp
+.include ../../circuits/allot_core.sp
 
 .param skew   = 200p
 .param start  = 20n
-* ring gate set through the register port, in CLKA cycles
-.param gate   = 2
-* register writes, rings (gate + 7 cycles each), zero step and conversion
-* (16 + 96 each), then 4 cycles in which allot_ctrl reads out the first
-* window (counts.txt is written at 2985 ns with a gate of 2) and the power
-* window closes one period after the last counted edge
-.param tstop  = {start + (8*(gate + 7) + 2*112 + 4)*10n}
+* Two rings of a 2-cycle gate and an 8-cycle tail, a zero step and a
+* window of 4 + 4 cycles each. An Icarus run of the control module alone
+* writes counts.txt 425 ns after the first CLKA edge.
+.param tstop  = {start + 445n}
 
 *----------------------------------------------------------------------
 * Supply and references
@@ -46,7 +43,7 @@ Asense [rst_n clka ring_out therm7 therm6 therm5 therm4 therm3 therm2 therm1]
 
 Actrl  [rst_d clka_d ring_d therm7_d therm6_d therm5_d therm4_d therm3_d therm2_d therm1_d]
 +      [cal_d zero_d ring_en_d cal_sel7_d cal_sel6_d cal_sel5_d cal_sel4_d cal_sel3_d cal_sel2_d cal_sel1_d] control
-.model control d_cosim simulation="ivlng" sim_args=["accuracy_ctrl.vvp"] delay=1e-12
+.model control d_cosim simulation="ivlng" sim_args=["sequence_ctrl.vvp"] delay=1e-12
 
 * outputs with 50 ps edges through 50 ohm, as a logic driver
 Adrive [cal_d zero_d ring_en_d cal_sel7_d cal_sel6_d cal_sel5_d cal_sel4_d cal_sel3_d cal_sel2_d cal_sel1_d]
@@ -72,31 +69,19 @@ Xdut clka clkb ibias vrefp vrefn vcm cal zero
 +    therm7 therm6 therm5 therm4 therm3 therm2 therm1 ring_out vdd 0 allot_core
 Cring ring_out 0 5f
 
-* trtol = 1: ngspice lowers trtol to 1 in any circuit with an XSPICE
-* device (the bridges and d_cosim here), so the run is at 1 and says so.
-* The bench before allot_ctrl came in had no XSPICE device and ran at 2,
-* as loop does; its +200 ps window read 4.958 against 4.885 at reltol 1e-4
-* (verification runs, section 6), 0.073 code from the model
+* ngspice runs any circuit with an XSPICE device at trtol = 1
 .options method=trap reltol=1e-3 trtol=1 klu
-
-* fine = 1 tightens the tolerances, so a rerun can show the numerical share
-.param fine = 0
-.csparam fine = {fine}
 .tran 100p {tstop} 0 500p
-.save v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm)
-+     v(xdut.outp) v(xdut.outn)
+.save v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn)
++     v(xdut.outp) v(xdut.outn) v(xdut.sel1) v(xdut.sel7)
 +     v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7)
 +     v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
-+     i(vvdd) i(vrefp) i(vrefn) i(vvcm)
 
 .control
-if fine > 0
-  option reltol=1e-4 trtol=1
-end
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata accuracy.txt v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(vcm) v(xdut.outp) v(xdut.outn) v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) i(vvdd) i(vrefp) i(vrefn) i(vvcm)
+wrdata sequence.txt v(vdd) v(clka) v(cal) v(zero) v(ring_en) v(ring_out) v(xdut.cka_d) v(vrefp) v(vrefn) v(xdut.outp) v(xdut.outn) v(xdut.sel1) v(xdut.sel7) v(cal_sel1) v(cal_sel2) v(cal_sel3) v(cal_sel4) v(cal_sel5) v(cal_sel6) v(cal_sel7) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
 .endc
 .end
