@@ -12,6 +12,10 @@ export VERILOG_FILES   ?= $(sort $(wildcard $(ALLOT_RTL)/*.sv))
 export SDC_FILE         = $(ALLOT_FLOW)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The platform takes the first -period of the SDC literally, which is a
+# variable there, so synthesis is given the CLKA period here.
+export ABC_CLOCK_PERIOD_IN_PS = 10000
+
 # both Liberty corners in every timing step
 export CORNERS          = slow fast
 export HOLD_SLACK_MARGIN  = 0.05

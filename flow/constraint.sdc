@@ -19,10 +19,22 @@ create_generated_clock -name ring_quarter -source $ring_half -divide_by 2 $ring_
 # count, which is read after the ring has stopped.
 set_clock_groups -asynchronous -group {clka} -group {ring ring_half ring_quarter}
 
-# ports, timed against CLKA
-set inputs [delete_from_list [all_inputs] [get_ports {clka ring_out}]]
+# The comparators strobe on the falling edge of CLKA and hold THERM in
+# their SR latches from 0.8 ns after it at the slow corners.
+set therm [get_ports {therm[*]}]
+set_input_delay -max 0.8 -clock clka -clock_fall $therm
+set_input_delay -min 0.0 -clock clka -clock_fall $therm
+
+# register port, reset and outputs, timed against the rising edge
+set inputs [delete_from_list [all_inputs] [get_ports {clka ring_out therm[*]}]]
 set_input_delay  [expr 0.2 * $clka_period] -clock clka $inputs
 set_output_delay [expr 0.2 * $clka_period] -clock clka [all_outputs]
+
+# RING_OUT edge of ring_return into the prescaler flop's clock pin and the
+# 10.5 fF of its routed net, from ngspice at ss and 1.08 V with the kit's
+# corner library: 20 to 80% rise 82 ps and fall 78 ps at -20 C, rise 88 ps
+# and fall 82 ps at 105 C.
+set_input_transition 0.09 [get_ports ring_out]
 
 # 5% derate on every cell and net
 set_timing_derate -early 0.95

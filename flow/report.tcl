@@ -1,10 +1,10 @@
 #----------------------------------------------------------------------
-# report.tcl  slack, routing and antenna figures of the routed block
+# report.tcl  slack, check and antenna figures of the routed block
 #----------------------------------------------------------------------
-# Reads the flow's final database in both Liberty corners and prints the
-# flow bench's figures. Every endpoint must be timed, so an unconstrained
-# one stops the report instead of leaving a path out of the slack.
+# Every endpoint must be timed, so an unconstrained one stops the report
+# instead of leaving a path out of the slack.
 set results $::env(RESULTS_DIR)
+set checks  $::env(CHECKS_DIR)
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib
 
 define_corners slow fast
@@ -37,6 +37,19 @@ foreach corner {slow fast} {
 }
 puts "setup_slack_ns = [format %.4f $setup]"
 puts "hold_slack_ns = [format %.4f $hold]"
+
+# Pulse width, slew and capacitance, each corner. Every item is listed,
+# met or not, so that violations.py can tell an empty report from a clean one.
+foreach corner {slow fast} {
+    foreach check {min_pulse_width max_slew max_capacitance} {
+        sta::redirect_string_begin
+        report_check_types -$check -corner $corner -max_count 1000000 -no_line_splits
+        set text [sta::redirect_string_end]
+        set file [open $checks/checks_${corner}_${check}.txt w]
+        puts -nonewline $file $text
+        close $file
+    }
+}
 
 # antenna rule, on the routed nets
 set antenna [check_antennas]

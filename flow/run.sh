@@ -32,8 +32,11 @@ if name not in metrics:
 print(f"drc_violations = {int(metrics[name])}")
 PY
 
-# slack at both corners and antenna rule
-RESULTS_DIR=$results openroad -no_init -exit "$root/flow/report.tcl" > "$work/report.log" 2>&1 || {
+# slack at both corners, check reports and antenna rule
+checks=$work/checks
+rm -rf "$checks"
+mkdir -p "$checks"
+RESULTS_DIR=$results CHECKS_DIR=$checks openroad -no_init -exit "$root/flow/report.tcl" > "$work/report.log" 2>&1 || {
     cat "$work/report.log" >&2
     exit 1
 }
@@ -41,3 +44,6 @@ grep -E '^[a-z_]+ = ' "$work/report.log"
 for figure in setup_slack_ns hold_slack_ns antenna_violations; do
     grep -q "^$figure = " "$work/report.log" || { echo "run.sh: no $figure in the report" >&2; exit 1; }
 done
+
+# pulse width, slew and capacitance violators
+python3 "$root/flow/violations.py" "$checks"

@@ -5,15 +5,18 @@
 
 // The ring runs TAIL_CYCLES past the gate, because the count stops up to
 // eight ring periods after the gate closes (two prescaled periods through
-// the synchroniser). Four cycles cover rings down to 200 MHz.
+// the synchroniser). The slowest ring of either mode is the all-cells ring
+// of two-ring mode, near 154 MHz at slow_cold, which needs 52 ns. Eight
+// cycles cover rings down to 100 MHz.
 module cal_sequencer #(
-    parameter int TAIL_CYCLES   = 4,
-    parameter int SETTLE_CYCLES = 16
+    parameter int TAIL_CYCLES = 8
 ) (
     input  logic        clka,
     input  logic        reset_n,
     input  logic        restart,
+    input  logic        two_ring,
     input  logic [10:0] gate_length,
+    input  logic [7:0]  settle_length,
     input  logic [15:0] zero_length,
     input  logic [15:0] window_length,
     output logic        cal,
@@ -46,6 +49,7 @@ module cal_sequencer #(
     logic [15:0] cycles, next_cycles;
     logic [16:0] elapsed;
     logic        pending, ring_running;
+    logic        all_cells, next_all_cells;
     logic        next_cal, next_zero, next_ring_en, next_last;
 
     //------------------------------------------------------------------
@@ -56,9 +60,10 @@ module cal_sequencer #(
     assign store        = (state == RING_STOP);
 
     always_comb begin
-        next_state  = state;
-        next_ring   = ring;
-        next_cycles = cycles + 16'd1;
+        next_state     = state;
+        next_ring      = ring;
+        next_cycles    = cycles + 16'd1;
+        next_all_cells = all_cells;
 
         case (state)
             RING_SELECT: begin
@@ -79,17 +84,23 @@ module cal_sequencer #(
                     next_state  = RING_STOP;
                     next_cycles = '0;
                 end
+            // The mode is taken when ring 0 stops. Two-ring mode goes on
+            // to ring 7 with every cell inserted.
             RING_STOP: begin
                 next_cycles = '0;
                 if (ring == 3'd7) begin
                     next_state = ZERO_SETTLE;
+                end else if (ring == 3'd0) begin
+                    next_state     = RING_SELECT;
+                    next_ring      = two_ring ? 3'd7 : 3'd1;
+                    next_all_cells = two_ring;
                 end else begin
                     next_state = RING_SELECT;
                     next_ring  = ring + 3'd1;
                 end
             end
             ZERO_SETTLE:
-                if (elapsed >= 17'(SETTLE_CYCLES)) begin
+                if (elapsed >= {9'd0, settle_length}) begin
                     next_state  = ZERO_COUNT;
                     next_cycles = '0;
                 end
@@ -99,7 +110,7 @@ module cal_sequencer #(
                     next_cycles = '0;
                 end
             CONVERT_SETTLE:
-                if (elapsed >= 17'(SETTLE_CYCLES)) begin
+                if (elapsed >= {9'd0, settle_length}) begin
                     next_state  = CONVERT;
                     next_cycles = '0;
                 end
@@ -107,18 +118,20 @@ module cal_sequencer #(
                 if (elapsed >= {1'b0, window_length})
                     next_cycles = '0;
             default: begin
-                next_state  = RING_SELECT;
-                next_ring   = '0;
-                next_cycles = '0;
+                next_state     = RING_SELECT;
+                next_ring      = '0;
+                next_cycles    = '0;
+                next_all_cells = 1'b0;
             end
         endcase
 
         // A restart waits for a running ring to stop, so that CAL_SEL
         // never changes while RING_EN is high.
         if ((pending || restart) && !ring_running) begin
-            next_state  = RING_SELECT;
-            next_ring   = '0;
-            next_cycles = '0;
+            next_state     = RING_SELECT;
+            next_ring      = '0;
+            next_cycles    = '0;
+            next_all_cells = 1'b0;
         end
     end
 
@@ -141,6 +154,7 @@ module cal_sequencer #(
             ring         <= '0;
             cycles       <= '0;
             pending      <= 1'b0;
+            all_cells    <= 1'b0;
             cal          <= 1'b1;
             zero         <= 1'b0;
             ring_en      <= 1'b0;
@@ -155,11 +169,12 @@ module cal_sequencer #(
             ring         <= next_ring;
             cycles       <= next_cycles;
             pending      <= (pending || restart) && ring_running;
+            all_cells    <= next_all_cells;
             cal          <= next_cal;
             zero         <= next_zero;
             ring_en      <= next_ring_en;
             for (int k = 1; k <= 7; k++)
-                cal_sel[k] <= next_cal && (next_ring == 3'(k));
+                cal_sel[k] <= next_cal && ((next_ring == 3'(k)) || (next_all_cells && next_ring == 3'd7));
             gate         <= (next_state == RING_GATE);
             ring_clear   <= (next_state == RING_SELECT);
             count_zero   <= (next_state == ZERO_COUNT);

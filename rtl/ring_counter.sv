@@ -11,13 +11,13 @@ module ring_counter (
     input  logic             gate,
     input  logic             store,
     input  logic [2:0]       ring,
-    output logic [7:0][13:0] periods
+    output logic [7:0][14:0] periods
 );
 
     logic             ring_half, ring_quarter;
     logic [1:0]       gate_sync;
-    logic [11:0]      count;
-    logic [7:0][11:0] stored;
+    logic [12:0]      count;
+    logic [7:0][12:0] stored;
 
     //------------------------------------------------------------------
     // Ripple prescaler, the only flops at the ring rate
@@ -48,7 +48,7 @@ module ring_counter (
             count     <= '0;
         end else begin
             gate_sync <= {gate_sync[0], gate};
-            if (gate_sync[1]) count <= count + 12'd1;
+            if (gate_sync[1]) count <= count + 13'd1;
         end
     end
 

@@ -5,8 +5,13 @@
 
 module reset_tb;
 
-    localparam int RESET_CYCLES   = 4;
-    localparam int RELEASE_CYCLES = 12;
+    localparam int RESET_CYCLES    = 4;
+    localparam int RELEASE_CYCLES  = 12;
+    localparam int TWO_RING_CYCLES = 60;
+
+    localparam logic [5:0] CTRL   = 6'h00;
+    localparam logic [5:0] GATE   = 6'h02;
+    localparam logic [5:0] SETTLE = 6'h05;
 
     logic        clka = 1'b0;
     logic        rst_n = 1'b1;
@@ -30,6 +35,9 @@ module reset_tb;
     );
 
     always #5 clka = !clka;
+
+    // ring clock of 2.3 ns while the ring is enabled
+    always #1.15 ring_out = ring_en ? !ring_out : 1'b0;
 
     //------------------------------------------------------------------
     // Every output, and the read data at every address
@@ -58,6 +66,21 @@ module reset_tb;
         end
     endtask
 
+    bit all_cells_seen = 1'b0;
+
+    always @(posedge clka)
+        if (cal_sel === 7'b1111111 && ring_en === 1'b1)
+            all_cells_seen = 1'b1;
+
+    task automatic write_register(input logic [5:0] address, input logic [15:0] value);
+        @(negedge clka);
+        addr  = address;
+        wdata = value;
+        we    = 1'b1;
+        @(negedge clka);
+        we    = 1'b0;
+    endtask
+
     //------------------------------------------------------------------
     // Reset asserted, then released, sampled after every clock edge
     //------------------------------------------------------------------
@@ -78,7 +101,19 @@ module reset_tb;
             #1 sample_outputs();
         end
 
-        if (samples != (1 + 2 * RESET_CYCLES + 2 * RELEASE_CYCLES) * 65)
+        // two-ring mode with the shortest gate and settling, from the
+        // all-cells ring to conversion
+        write_register(GATE, 16'd1);
+        write_register(SETTLE, 16'd0);
+        write_register(CTRL, 16'h0003);
+        repeat (2 * TWO_RING_CYCLES) begin
+            @(clka);
+            #1 sample_outputs();
+        end
+        if (!all_cells_seen)
+            $fatal(1, "the all-cells ring never ran");
+
+        if (samples != (1 + 2 * RESET_CYCLES + 2 * RELEASE_CYCLES + 2 * TWO_RING_CYCLES) * 65)
             $fatal(1, "%0d samples taken", samples);
         $display("reset_unknowns = %0d", unknowns);
         $finish;

@@ -11,8 +11,10 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 
 # The typical file has equal ring periods, so the unequal one is run too,
-# where a count stored under the wrong cell would show.
-cases=("$root/tests/cases/model_typ_params.txt" "$root/tests/cases/model_mixed_params.txt")
+# where a count stored under the wrong cell would show. The slow file holds
+# the all-cells ring near 154 MHz, and the last one the bare ring at 1 GHz.
+cases=("$root/tests/cases/model_typ_params.txt" "$root/tests/cases/model_mixed_params.txt"
+       "$root/tests/cases/model_slow_ring_params.txt" "$root/tests/cases/model_ring_1ghz_params.txt")
 rtl=("$root"/rtl/*.sv)
 for file in "${cases[@]}" "$root/model/allot_model.sv" "${rtl[@]}"; do
     [ -f "$file" ] || { echo "run.sh: missing $file" >&2; exit 1; }
