@@ -63,20 +63,27 @@ def compose(deck, header, netlist, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text, timeout=None):
-    """Write NAME.sp in folder and run ngspice on it in batch; raise on any error."""
+def run(folder, name, text):
+    """Write NAME.sp in folder and run ngspice on it in batch; raise on any error.
+
+    The CPU seconds of that ngspice process alone go to NAME.cpu, for the
+    bench-time table of a run whose transients share the machine.
+    """
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
     with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with open(os.path.join(folder, f"{name}.cpu"), "w") as handle:
+        handle.write(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}\n")
     with open(log) as handle:
         lines = handle.read().splitlines()
     errors = [line for line in lines if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise SpiceError(f"ngspice on {deck} failed (exit {result.returncode}): " + "; ".join(errors[:3]))
+    if process.returncode != 0 or errors:
+        raise SpiceError(f"ngspice on {deck} failed (exit {process.returncode}): " + "; ".join(errors[:3]))
     return lines
 
 
