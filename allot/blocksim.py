@@ -33,8 +33,10 @@ CIRCUITS = os.path.join(ROOT, "circuits")
 
 PERIOD = 10e-9
 
-LINE_MEASURES = [f"delay{c}" for c in range(CELLS + 1)] + [f"period{k}" for k in range(CELLS + 1)]
-REFERENCE_MEASURES = ["reference0", "reference1", "select0", "select1", "half_supply"]
+LINE_MEASURES = ([f"delay{c}" for c in range(CELLS + 1)] + [f"period{k}" for k in range(CELLS + 1)]
+                 + [f"start{k}" for k in range(CELLS + 1)])
+REFERENCE_MEASURES = ([f"{state}{name}{c}" for state in ("", "zero_") for name in ("reference", "select", "line_input")
+                       for c in (0, 1)] + ["half_supply"])
 PUMP_CYCLES = range(2, 8)
 PUMP_MEASURES = [f"{name}{c}" for c in PUMP_CYCLES for name in ("lead", "charge", "overlap")]
 INTEGRATOR_WINDOWS = 3
@@ -172,6 +174,15 @@ def ring_periods(periods):
     return list(periods)
 
 
+def ring_start(starts, bare_period):
+    """Mean delay (s) from RING_EN to the first rising edge of RING_OUT over the rings."""
+    if len(starts) != CELLS + 1:
+        raise BlocksimError(f"need {CELLS + 1} ring start delays, got {len(starts)}")
+    if any(not 0 < start < bare_period / 2 for start in starts):
+        raise BlocksimError(f"ring start delays {starts} are not all inside the first half period")
+    return float(np.mean(starts))
+
+
 def reference_offsets(references, selects, half_supply, line_delay):
     """(dref3, dref4): CKB_D minus CKA_D with the alternate stage out and in.
 
@@ -201,6 +212,23 @@ def reference_offsets(references, selects, half_supply, line_delay):
     if not found[4] > found[3]:
         raise BlocksimError("the alternate stage did not delay the reference path")
     return found[3], found[4]
+
+
+def zero_line_delay(line_delay, line_inputs, zero_line_inputs):
+    """D(0) of the converting path while ZERO is high.
+
+    With ZERO high the CLKA pin drives the zero mux's second pass gate too,
+    which moves CLKA_LINE. The shift of the CLKA pin to CLKA_LINE delay
+    between the states, measured in the reference deck, is added to the
+    line deck's D(0).
+    """
+    for delay in list(line_inputs) + list(zero_line_inputs):
+        if not 0 < delay < 10e-9:
+            raise BlocksimError(f"CLKA pin to CLKA_LINE delay {delay} s is not inside a cycle")
+    shift = float(np.mean(zero_line_inputs) - np.mean(line_inputs))
+    if abs(shift) > 0.1 * line_delay:
+        raise BlocksimError(f"CLKA_LINE moves {shift * 1e12:.1f} ps with ZERO, a tenth of the line delay or more")
+    return line_delay + shift
 
 
 #----------------------------------------------------------------------
@@ -318,8 +346,14 @@ def parameters(line, reference, pump, integrator):
                                      [reference["select0"], reference["select1"]], reference["half_supply"],
                                      line["delay0"])
     params["dref3"], params["dref4"] = dref3, dref4
+    zero_delay = zero_line_delay(line["delay0"], [reference["line_input0"], reference["line_input1"]],
+                                 [reference["zero_line_input0"], reference["zero_line_input1"]])
+    params["zref3"], params["zref4"] = reference_offsets(
+        [reference["zero_reference0"], reference["zero_reference1"]],
+        [reference["zero_select0"], reference["zero_select1"]], reference["half_supply"], zero_delay)
     for k, period in enumerate(ring_periods([line[f"period{k}"] for k in range(CELLS + 1)])):
         params[f"p{k}"] = period
+    params["ring_start"] = ring_start([line[f"start{k}"] for k in range(CELLS + 1)], params["p0"])
 
     fit = fit_pump([pump[f"lead{c}"] for c in PUMP_CYCLES], [pump[f"charge{c}"] for c in PUMP_CYCLES],
                    [pump[f"overlap{c}"] for c in PUMP_CYCLES])
@@ -340,11 +374,11 @@ def format_params(params, notes=()):
     if missing:
         raise BlocksimError(f"parameters missing: {', '.join(missing)}")
     lines = [f"# {note}" for note in notes]
-    lines += [f"{name:<6} = {params[name]:.7g}" for name in NAMES]
+    lines += [f"{name:<10} = {params[name]:.7g}" for name in NAMES]
     return "\n".join(lines) + "\n"
 
 
-def figures(params, line, pump_fit, drift, cpu):
+def figures(params, line, pump_fit, drift, cpu, reference=None):
     """Figures printed for the bench, in the units of the design notes."""
     tau = float(np.mean([params[f"u{k}"] for k in range(1, CELLS + 1)]))
     ring_tau = [(params[f"p{k}"] - params["p0"]) / 2 for k in range(1, CELLS + 1)]
@@ -356,7 +390,12 @@ def figures(params, line, pump_fit, drift, cpu):
         "line_delay0_ps": line["delay0"] * 1e12,
         "dref3_ps": params["dref3"] * 1e12,
         "dref4_ps": params["dref4"] * 1e12,
+        "zref3_ps": params["zref3"] * 1e12,
+        "zref4_ps": params["zref4"] * 1e12,
+        "zero_shift_ps": (params["zref3"] + params["zref4"] - params["dref3"] - params["dref4"]) / 2 * 1e12,
         "ring_bare_mhz": 1e-6 / params["p0"],
+        "ring_start_ps": params["ring_start"] * 1e12,
+        "ring_start_spread_ps": float(np.ptp([line[f"start{k}"] for k in range(CELLS + 1)])) * 1e12,
         "iup_ua": params["iup"] * 1e6,
         "idn_ua": params["idn"] * 1e6,
         "trst_ps": params["trst"] * 1e12,
@@ -369,6 +408,9 @@ def figures(params, line, pump_fit, drift, cpu):
         "lambda_ppm": params["lambda"] * 1e6,
         "vlsb_mv": (params["th7"] - params["th1"]) / 6 * 1e3,
     }
+    if reference is not None:
+        result["line_input_shift_ps"] = (reference["zero_line_input0"] + reference["zero_line_input1"]
+                                         - reference["line_input0"] - reference["line_input1"]) / 2 * 1e12
     result.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     return result
 
@@ -401,7 +443,7 @@ def build_params(folder, header, netlist, out=None):
     params, pump_fit, drift = parameters(measures["line"], measures["reference"], measures["pump"],
                                          measures["integrator"])
     cpu["total"] = sum(cpu.values())
-    results = figures(params, measures["line"], pump_fit, drift, cpu)
+    results = figures(params, measures["line"], pump_fit, drift, cpu, measures["reference"])
 
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     seed = os.environ.get("SIGNOFF_SEED") or "none (nominal)"

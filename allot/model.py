@@ -1,8 +1,9 @@
 #----------------------------------------------------------------------
 # model.py  model_inl figures from the real-number model
 #----------------------------------------------------------------------
-"""Linearity of the converter from allot_model, run in Icarus through the
-whole calibration and one window at each of a list of skews."""
+"""Linearity of the converter from allot_model, run in Icarus under the
+control logic (allot_ctrl) through the whole calibration and one window at
+each of a list of skews."""
 
 import argparse
 import math
@@ -18,7 +19,8 @@ import numpy as np
 from allot import calibration, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "model" / "allot_model.sv", ROOT / "model" / "model_run.sv"]
+SOURCES = ([ROOT / "model" / "allot_model.sv", ROOT / "model" / "model_run.sv"]
+           + sorted((ROOT / "rtl").glob("*.sv")))
 
 CELLS       = calibration.CELLS
 GATE_CYCLES = 1024
@@ -29,8 +31,9 @@ INL_WINDOW  = 4096
 
 NAMES = (["period"]
          + [f"u{k}" for k in range(1, CELLS + 1)]
-         + ["dref3", "dref4"]
+         + ["dref3", "dref4", "zref3", "zref4"]
          + [f"p{k}" for k in range(CELLS + 1)]
+         + ["ring_start"]
          + ["iup", "idn", "trst", "ios", "cint", "lambda"]
          + [f"th{k}" for k in range(1, CELLS + 1)])
 
@@ -76,6 +79,8 @@ def read_params(path):
         raise ModelError(f"{path}: period and cint must be positive and lambda in [0, 1)")
     if any(params[f"p{k}"] <= 0 for k in range(CELLS + 1)):
         raise ModelError(f"{path}: every ring period must be positive")
+    if not 0 < params["ring_start"] < params["p0"] / 2:
+        raise ModelError(f"{path}: ring_start must lie inside the first half period of the bare ring")
     return params
 
 
@@ -122,7 +127,7 @@ def compile_model(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "model_run.vvp"
-    command = [tool("iverilog"), "-g2012", "-o", str(image)] + [str(source) for source in SOURCES]
+    command = [tool("iverilog"), "-g2012", "-s", "model_run", "-o", str(image)] + [str(source) for source in SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")

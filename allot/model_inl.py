@@ -14,7 +14,7 @@ calibration and 4096 cycles at each of 64 skews across +-0.9 of full scale.
 import os
 import sys
 
-from allot import blocksim, model, spice
+from allot import blocksim, calibration, model, spice
 
 
 def ring_match_pct(params):
@@ -27,6 +27,13 @@ def ring_match_pct(params):
             raise ValueError(f"line step u{k} = {line} is not positive")
         worst = max(worst, abs(ring / line - 1) * 100)
     return worst
+
+
+def count_error_ps(params, counts):
+    """Worst tau_k from the stored counts against tau_k from the ring periods, in ps."""
+    delays = calibration.cell_delays(counts.rings, model.GATE_CYCLES * params["period"])
+    periods = [(params[f"p{k}"] - params["p0"]) / 2 for k in range(1, 8)]
+    return max(abs(delay - period) for delay, period in zip(delays, periods)) * 1e12
 
 
 def write_curve(path, params, counts):
@@ -49,6 +56,8 @@ def main():
     figures = model.figures(params, counts)
     figures["ring_match_pct"] = ring_match_pct(params)
     figures["tau_mean_ps"] = model.unit_delay(params) * 1e12
+    figures["ring_count_error_ps"] = count_error_ps(params, counts)
+    figures["zero_shift_ps"] = (params["zref3"] + params["zref4"] - params["dref3"] - params["dref4"]) / 2 * 1e12
     write_curve(os.path.join(folder, "inl.csv"), params, counts)
     return figures
 

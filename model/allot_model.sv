@@ -24,7 +24,9 @@ module allot_model #(
     real period;
     real u      [1:7];
     real dref3, dref4;
+    real zref3, zref4;
     real p      [0:7];
+    real ring_start;
     real iup, idn, trst, ios;
     real cint, lambda;
     real th     [1:7];
@@ -89,16 +91,19 @@ module allot_model #(
             $fatal(1, "no parameter file: set PARAMS or +params=FILE");
         read_file();
 
-        period = fetch("period");
-        dref3  = fetch("dref3");
-        dref4  = fetch("dref4");
-        iup    = fetch("iup");
-        idn    = fetch("idn");
-        trst   = fetch("trst");
-        ios    = fetch("ios");
-        cint   = fetch("cint");
-        lambda = fetch("lambda");
-        p[0]   = fetch("p0");
+        period     = fetch("period");
+        dref3      = fetch("dref3");
+        dref4      = fetch("dref4");
+        zref3      = fetch("zref3");
+        zref4      = fetch("zref4");
+        ring_start = fetch("ring_start");
+        iup        = fetch("iup");
+        idn        = fetch("idn");
+        trst       = fetch("trst");
+        ios        = fetch("ios");
+        cint       = fetch("cint");
+        lambda     = fetch("lambda");
+        p[0]       = fetch("p0");
         for (int k = 1; k <= 7; k++) begin
             u[k]  = fetch($sformatf("u%0d", k));
             p[k]  = fetch($sformatf("p%0d", k));
@@ -113,6 +118,8 @@ module allot_model #(
         for (int k = 0; k <= 7; k++)
             if (!(p[k] > 0.0))
                 $fatal(1, "%s: ring period p%0d must be positive", path, k);
+        if (!(ring_start > 0.0 && ring_start < 0.5 * p[0]))
+            $fatal(1, "%s: ring_start must lie inside the first half period of the bare ring", path);
 
         ready = 1'b1;
     end
@@ -143,18 +150,24 @@ module allot_model #(
     //------------------------------------------------------------------
     real v     = 0.0;
     real error = 0.0;
-    real dref;
+    real reference;
     real charge;
     bit  held      = 1'b1;
     bit  alternate = 1'b0;
 
+    // While ZERO is high CLKA takes CLKB's place in the reference path,
+    // through the other leg of the zero mux, so the skew drops out and the
+    // reference delays of that state apply.
     always @(posedge clka) begin
-        dref      = alternate ? dref4 : dref3;
+        if (zero)
+            reference = alternate ? zref4 : zref3;
+        else
+            reference = skew + (alternate ? dref4 : dref3);
         alternate = !alternate;
 
         // CAL clears the PFD at once, but only a falling edge releases it
         if (!held && !cal) begin
-            error  = (zero ? 0.0 : skew) + dref - inserted(select);
+            error  = reference - inserted(select);
             charge = iup * ((error > 0.0 ? error : 0.0) + trst)
                    - idn * ((error < 0.0 ? -error : 0.0) + trst)
                    + ios * period;
@@ -175,11 +188,16 @@ module allot_model #(
     //------------------------------------------------------------------
     // Calibration ring
     //------------------------------------------------------------------
+    // The first rising edge comes from RING_EN through the stop gate, so it
+    // follows RING_EN by ring_start and sets the ring's phase to the gate.
     always begin
         ring_out = 1'b0;
         wait (cal && ring_en);
         fork : running
-            forever #(ring_period(select) * 0.5e9) ring_out = !ring_out;
+            begin
+                #(ring_start * 1e9) ring_out = 1'b1;
+                forever #(ring_period(select) * 0.5e9) ring_out = !ring_out;
+            end
             wait (!(cal && ring_en));
         join_any
         disable running;

@@ -1,21 +1,32 @@
 //----------------------------------------------------------------------
-// model_run.sv  calibration and conversion windows on allot_model
+// model_run.sv  allot_ctrl calibrating and converting on allot_model
 //----------------------------------------------------------------------
 `timescale 1ns/1fs
 
 module model_run;
 
     localparam int GATE        = 1024;
-    localparam int IGNORED     = 16;
+    localparam int SETTLE      = 16;
     localparam int ZERO_WINDOW = 96;
 
-    logic       clka    = 1'b0;
-    logic       cal     = 1'b1;
-    logic       zero    = 1'b0;
-    logic       ring_en = 1'b0;
-    logic [7:1] cal_sel = '0;
-    logic [7:1] therm;
-    logic       ring_out;
+    localparam logic [5:0] ADDR_STATUS      = 6'h01;
+    localparam logic [5:0] ADDR_GATE        = 6'h02;
+    localparam logic [5:0] ADDR_WINDOW      = 6'h03;
+    localparam logic [5:0] ADDR_ZERO_WINDOW = 6'h04;
+    localparam logic [5:0] ADDR_SETTLE      = 6'h05;
+    localparam logic [5:0] ADDR_RING_COUNT  = 6'h08;
+    localparam logic [5:0] ADDR_CODE_COUNT  = 6'h10;
+    localparam logic [5:0] ADDR_ZERO_COUNT  = 6'h18;
+
+    logic        clka  = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        cal, zero, ring_en, ring_out;
+    logic [7:1]  cal_sel, therm;
+    logic [2:0]  code;
+    logic [5:0]  addr  = ADDR_STATUS;
+    logic [15:0] wdata = '0;
+    logic [15:0] rdata;
+    logic        we    = 1'b0;
 
     allot_model dut (
         .clka     (clka),
@@ -27,43 +38,90 @@ module model_run;
         .ring_out (ring_out)
     );
 
+    allot_ctrl ctrl (
+        .clka     (clka),
+        .rst_n    (rst_n),
+        .therm    (therm),
+        .ring_out (ring_out),
+        .cal      (cal),
+        .zero     (zero),
+        .ring_en  (ring_en),
+        .cal_sel  (cal_sel),
+        .code     (code),
+        .addr     (addr),
+        .wdata    (wdata),
+        .we       (we),
+        .rdata    (rdata)
+    );
+
     //------------------------------------------------------------------
-    // Clock and counters
+    // Clock and integrator peak
     //------------------------------------------------------------------
     initial begin
         wait (dut.ready);
         forever #(dut.period * 0.5e9) clka = !clka;
     end
 
-    bit gate = 1'b0;
-    int ring_count;
+    // Each record holds the peak since the record before it, settling
+    // cycles included.
+    real peak = 0.0;
 
-    always @(posedge ring_out)
-        if (gate)
-            ring_count++;
+    always @(negedge clka)
+        if (!cal && (dut.v > peak || -dut.v > peak))
+            peak = dut.v > 0.0 ? dut.v : -dut.v;
 
-    int  inserted [1:7];
-    real peak;
+    //------------------------------------------------------------------
+    // Time-out and register port
+    //------------------------------------------------------------------
+    int cycle = 0;
+    int cycle_limit;
 
-    // therm is sampled on the rising edge, as the control logic samples it,
-    // and the integrator is read at the strobe that follows
-    task count_window(input int cycles);
-        repeat (IGNORED) @(posedge clka);
-        for (int k = 1; k <= 7; k++)
-            inserted[k] = 0;
-        peak = 0.0;
-        repeat (cycles) begin
+    always @(posedge clka) begin
+        cycle++;
+        if (cycle > cycle_limit)
+            $fatal(1, "no result after %0d cycles", cycle_limit);
+    end
+
+    task automatic write_register(input logic [5:0] address, input int value);
+        @(negedge clka);
+        addr  = address;
+        wdata = 16'(value);
+        we    = 1'b1;
+        @(negedge clka);
+        we    = 1'b0;
+        addr  = ADDR_STATUS;
+    endtask
+
+    task automatic read_register(input logic [5:0] address, output int value);
+        addr = address;
+        #0.01;
+        value = rdata;
+        addr  = ADDR_STATUS;
+    endtask
+
+    // Waits for the rising edge that closes a window, read from STATUS
+    // just after it, so that the counts of that window can be read at once.
+    int windows_seen = 0;
+
+    task automatic wait_window;
+        int status;
+        do begin
             @(posedge clka);
-            inserted[1] += therm[1];
-            inserted[2] += therm[2];
-            inserted[3] += therm[3];
-            inserted[4] += therm[4];
-            inserted[5] += therm[5];
-            inserted[6] += therm[6];
-            inserted[7] += therm[7];
-            @(negedge clka);
-            if (dut.v > peak || -dut.v > peak)
-                peak = dut.v > 0.0 ? dut.v : -dut.v;
+            #0.01;
+            read_register(ADDR_STATUS, status);
+        end while (status[15:8] == windows_seen);
+        windows_seen = status[15:8];
+    endtask
+
+    // Icarus drops an output argument bound to an element of a module's
+    // array, so each count passes through a local first.
+    int counts [1:7];
+
+    task automatic read_counts(input logic [5:0] bank);
+        int value;
+        for (int k = 1; k <= 7; k++) begin
+            read_register(bank + 6'(k), value);
+            counts[k] = value;
         end
     endtask
 
@@ -71,7 +129,7 @@ module model_run;
     // Sequence
     //------------------------------------------------------------------
     string skew_path, count_path;
-    int    window, skew_file, count_file;
+    int    window, skew_file, count_file, status;
     real   skew;
     int    rings [0:7];
 
@@ -79,14 +137,15 @@ module model_run;
         if (!$value$plusargs("skews=%s", skew_path) || !$value$plusargs("counts=%s", count_path)
                 || !$value$plusargs("window=%d", window))
             $fatal(1, "usage: +params=FILE +skews=FILE +counts=FILE +window=N");
-        if (window <= 0 || window % 2 != 0)
-            $fatal(1, "window %0d must be a positive even count", window);
+        if (window <= 0 || window % 2 != 0 || window > 65534)
+            $fatal(1, "window %0d must be a positive even count of at most 65534", window);
         skew_file = $fopen(skew_path, "r");
         if (skew_file == 0)
             $fatal(1, "%s: cannot open the skew list", skew_path);
         count_file = $fopen(count_path, "w");
         if (count_file == 0)
             $fatal(1, "%s: cannot write the counts", count_path);
+        cycle_limit = 8 * (GATE + 16) + 4 * SETTLE + ZERO_WINDOW + window + 100;
 
         // the first skew is present from the start, as it is on the chip
         if ($fscanf(skew_file, "%f", skew) != 1)
@@ -94,38 +153,49 @@ module model_run;
         wait (dut.ready);
         dut.skew = skew;
 
-        // rings, cell k alone
+        // reset, then the lengths while the sequencer starts ring 0
         repeat (2) @(negedge clka);
+        rst_n = 1'b1;
+        write_register(ADDR_GATE, GATE);
+        write_register(ADDR_SETTLE, SETTLE);
+        write_register(ADDR_ZERO_WINDOW, ZERO_WINDOW);
+        write_register(ADDR_WINDOW, window);
+
+        // rings and zero step
+        do begin
+            @(posedge clka);
+            #0.01;
+            read_register(ADDR_STATUS, status);
+        end while (!status[1]);
         for (int k = 0; k <= 7; k++) begin
-            cal_sel <= k == 0 ? 7'b0 : 7'b1 << (k - 1);
-            @(negedge clka) ring_en <= 1'b1;
-            @(negedge clka) begin
-                ring_count = 0;
-                gate <= 1'b1;
-            end
-            repeat (GATE) @(negedge clka);
-            gate    <= 1'b0;
-            ring_en <= 1'b0;
-            @(negedge clka) rings[k] = ring_count;
+            read_register(ADDR_RING_COUNT + 6'(k), status);
+            rings[k] = status;
         end
+        read_counts(ADDR_ZERO_COUNT);
         $fdisplay(count_file, "ring %0d %0d %0d %0d %0d %0d %0d %0d",
                   rings[0], rings[1], rings[2], rings[3], rings[4], rings[5], rings[6], rings[7]);
-
-        // zero step
-        cal  <= 1'b0;
-        zero <= 1'b1;
-        count_window(ZERO_WINDOW);
         $fdisplay(count_file, "zero %0d %0d %0d %0d %0d %0d %0d %0d %.6e", ZERO_WINDOW,
-                  inserted[1], inserted[2], inserted[3], inserted[4], inserted[5], inserted[6], inserted[7], peak);
+                  counts[1], counts[2], counts[3], counts[4], counts[5], counts[6], counts[7], peak);
+        peak = 0.0;
 
-        // conversion, one window per skew
-        do begin
-            zero     <= 1'b0;
-            dut.skew = skew;
-            count_window(window);
+        // Conversion, one window per skew. The logic's windows follow each
+        // other, so each new skew gets a window of SETTLE cycles whose
+        // counts are dropped, written as the window length while it runs.
+        forever begin
+            cycle_limit = cycle + 2 * (SETTLE + window) + 100;
+            wait_window();
+            read_counts(ADDR_CODE_COUNT);
             $fdisplay(count_file, "window %.6e %0d %0d %0d %0d %0d %0d %0d %0d %.6e", skew, window,
-                      inserted[1], inserted[2], inserted[3], inserted[4], inserted[5], inserted[6], inserted[7], peak);
-        end while ($fscanf(skew_file, "%f", skew) == 1);
+                      counts[1], counts[2], counts[3], counts[4], counts[5], counts[6], counts[7], peak);
+            peak = 0.0;
+            if ($fscanf(skew_file, "%f", skew) != 1)
+                break;
+
+            dut.skew = skew;
+            write_register(ADDR_WINDOW, SETTLE);
+            wait_window();
+            write_register(ADDR_WINDOW, window);
+        end
         if (!$feof(skew_file))
             $fatal(1, "%s: unreadable skew", skew_path);
 

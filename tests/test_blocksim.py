@@ -3,6 +3,7 @@
 #----------------------------------------------------------------------
 import math
 import os
+from collections import defaultdict
 
 import numpy as np
 import pytest
@@ -209,6 +210,64 @@ def test_reference_offsets_refuse_a_failed_measure():
         blocksim.reference_offsets([1496e-12, 1640e-12], [0.0, 1.2], 0.6, -1)
 
 
+def test_zero_state_line_delay_takes_the_shift_of_the_line_input():
+    # CLKA_LINE 0.4 ps later with ZERO high moves D(0) by as much
+    delay = blocksim.zero_line_delay(1079e-12, [157.5e-12, 157.5e-12], [157.9e-12, 157.9e-12])
+    assert delay == pytest.approx(1079.4e-12, abs=1e-18)
+    assert blocksim.zero_line_delay(1079e-12, [158e-12, 158e-12], [157e-12, 157e-12]) == pytest.approx(1078e-12,
+                                                                                                      abs=1e-18)
+
+
+@pytest.mark.parametrize("inputs, zero_inputs", [([157e-12, -1], [158e-12, 158e-12]),
+                                                 ([157e-12, 157e-12], [-1, 158e-12]),
+                                                 ([157e-12, 157e-12], [300e-12, 300e-12])])
+def test_zero_state_line_delay_refuses_a_failed_or_implausible_measure(inputs, zero_inputs):
+    with pytest.raises(BlocksimError):
+        blocksim.zero_line_delay(1079e-12, inputs, zero_inputs)
+
+
+@pytest.mark.parametrize("starts, want", [([85e-12] * 8, 85e-12), ([80e-12] * 4 + [90e-12] * 4, 85e-12)])
+def test_ring_start_is_the_mean_over_the_rings(starts, want):
+    assert blocksim.ring_start(starts, 2.2e-9) == pytest.approx(want, abs=1e-18)
+
+
+@pytest.mark.parametrize("starts", [[-1] + [85e-12] * 7, [85e-12] * 7 + [1.2e-9], [85e-12] * 7])
+def test_ring_start_refuses_a_failed_or_missing_measure(starts):
+    with pytest.raises(BlocksimError):
+        blocksim.ring_start(starts, 2.2e-9)
+
+
+def measures_of(line_delay0=1079e-12, shift=0.4e-12, zero_lag=6e-12):
+    """Line and reference measures for parameters(), the zero state lagging by zero_lag."""
+    line = {f"delay{c}": line_delay0 + 144e-12 * c for c in range(8)}
+    line.update({f"period{k}": 2.2e-9 + (288e-12 if k else 0.0) for k in range(8)})
+    line.update({f"start{k}": 85e-12 for k in range(8)})
+    reference = {"reference0": 1509e-12, "reference1": 1653e-12, "select0": 0.0, "select1": 1.2,
+                 "line_input0": 157.5e-12, "line_input1": 157.5e-12,
+                 "zero_select0": 1.2, "zero_select1": 0.0,
+                 "zero_line_input0": 157.5e-12 + shift, "zero_line_input1": 157.5e-12 + shift,
+                 "half_supply": 0.6}
+    reference["zero_reference0"] = 1653e-12 + shift + zero_lag
+    reference["zero_reference1"] = 1509e-12 + shift + zero_lag
+    return line, reference
+
+
+@pytest.mark.parametrize("lag", [6e-12, -6e-12])
+def test_zero_state_offsets_follow_their_own_cycles(monkeypatch, lag):
+    line, reference = measures_of(zero_lag=lag)
+    monkeypatch.setattr(blocksim, "fit_pump", lambda *args: blocksim.PumpFit(40e-6, 40e-6, 200e-12, 0, 0))
+    monkeypatch.setattr(blocksim, "fit_integrator", lambda *args: blocksim.IntegratorFit(0.2e-12, 7e-4, 0.0, [0.2e-12]))
+    monkeypatch.setattr(blocksim, "flash_thresholds", lambda taps: [0.08 * (k - 4) for k in range(1, 8)])
+    params, _, _ = blocksim.parameters(line, reference, defaultdict(float), defaultdict(float))
+
+    # conversion from the CLKB pin, zero step from the CLKA pin in the other order
+    assert params["dref3"] == pytest.approx(430e-12, abs=1e-18)
+    assert params["dref4"] == pytest.approx(574e-12, abs=1e-18)
+    assert params["zref3"] == pytest.approx(430e-12 + lag, abs=1e-18)
+    assert params["zref4"] == pytest.approx(574e-12 + lag, abs=1e-18)
+    assert params["ring_start"] == pytest.approx(85e-12, abs=1e-18)
+
+
 def test_thresholds_pair_each_tap_with_its_mirror():
     taps = [0.44 + 0.04 * k for k in range(1, 8)]
     assert blocksim.flash_thresholds(taps) == pytest.approx([0.08 * (k - 4) for k in range(1, 8)], abs=1e-12)
@@ -225,14 +284,16 @@ def test_thresholds_refuse_taps_in_reverse():
 #----------------------------------------------------------------------
 def test_measures_are_read_from_a_deck_log():
     found = blocksim.read_measures(read_case("blocksim_reference_log.txt"), blocksim.REFERENCE_MEASURES)
-    assert found["reference0"] == pytest.approx(1.49653e-09, rel=1e-6, abs=0)
-    assert found["select0"] == pytest.approx(5.9163e-08, rel=1e-6, abs=0)
+    assert found["reference0"] == pytest.approx(1.50926e-09, rel=1e-6, abs=0)
+    assert found["select0"] == pytest.approx(6.296668e-08, rel=1e-6, abs=0)
+    assert found["zero_reference1"] == pytest.approx(1.659714e-09, rel=1e-6, abs=0)
+    assert found["zero_line_input0"] == pytest.approx(1.579079e-10, rel=1e-6, abs=0)
     assert found["half_supply"] == pytest.approx(0.6)
     assert blocksim.spice_errors(read_case("blocksim_reference_log.txt")) == []
 
 
 def test_a_missing_measure_fails():
-    with pytest.raises(BlocksimError, match="reference1"):
+    with pytest.raises(BlocksimError, match="zero_reference1"):
         blocksim.read_measures(read_case("blocksim_missing_log.txt"), blocksim.REFERENCE_MEASURES)
 
 
@@ -242,7 +303,7 @@ def test_a_garbled_measure_fails():
 
 
 def test_a_measure_printed_twice_fails():
-    log = read_case("blocksim_reference_log.txt") + "reference0 = 1.41E-09\n"
+    log = read_case("blocksim_reference_log.txt") + "zero_reference0 = 1.41E-09\n"
     with pytest.raises(BlocksimError, match="twice"):
         blocksim.read_measures(log, blocksim.REFERENCE_MEASURES)
 
@@ -336,7 +397,8 @@ def test_write_params_needs_the_corner(monkeypatch, tmp_path):
 
 def typical_params(steps, ring_taus):
     params = {"period": 10e-9, "p0": 2.2e-9, "iup": 44e-6, "idn": 42e-6, "ios": 2e-9, "cint": 0.2e-12,
-              "lambda": 7e-4, "trst": 200e-12, "dref3": 430e-12, "dref4": 574e-12}
+              "lambda": 7e-4, "trst": 200e-12, "dref3": 430e-12, "dref4": 574e-12, "zref3": 436e-12,
+              "zref4": 580e-12, "ring_start": 85e-12}
     params.update({f"u{k}": step for k, step in enumerate(steps, start=1)})
     params.update({f"p{k}": 2.2e-9 + 2 * tau for k, tau in enumerate(ring_taus, start=1)})
     params.update({f"th{k}": 0.08 * (k - 4) for k in range(1, 8)})
@@ -348,13 +410,15 @@ def test_ring_match_figure_is_the_worst_cell_wherever_it_sits(worst):
     steps = [144e-12] * 7
     ring_taus = [144.5e-12] * 7
     ring_taus[worst] = 147e-12
-    results = blocksim.figures(typical_params(steps, ring_taus), {"delay0": 1e-9},
+    line = {"delay0": 1e-9, **{f"start{k}": 85e-12 for k in range(8)}}
+    results = blocksim.figures(typical_params(steps, ring_taus), line,
                                blocksim.PumpFit(44e-6, 42e-6, 200e-12, 0.0, 0.0),
                                blocksim.IntegratorFit(0.2e-12, 7e-4, 2e-9, [0.19e-12, 0.21e-12]), {"total": 1.0})
     assert results["tau_ring_match_pct"] == pytest.approx(3 / 144 * 100, rel=1e-9, abs=0)
     assert results["tau_ps"] == pytest.approx(144, rel=1e-9, abs=0)
     assert results["ios_up_ps"] == pytest.approx(2e-9 * 10e-9 / 43e-6 * 1e12, rel=1e-9, abs=0)
     assert results["cint_spread_pct"] == pytest.approx(10, rel=1e-9, abs=0)
+    assert results["zero_shift_ps"] == pytest.approx(6, rel=1e-9, abs=0)
 
 
 def test_run_timed_counts_its_own_process_alone(tmp_path):

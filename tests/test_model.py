@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from allot import calibration, model
+from tests.cases.model_counter import stored_count
 
 CASES = Path(__file__).parent / "cases"
 N = 4096
@@ -35,6 +36,12 @@ def mean_reference(params):
     return (params["dref3"] + params["dref4"]) / 2
 
 
+def counted_delays(params):
+    """tau_k that the calibration reads from the counts ring_counter stores."""
+    rings = [stored_count(params[f"p{k}"], params["ring_start"]) for k in range(8)]
+    return calibration.cell_delays(rings, model.GATE_CYCLES * params["period"])
+
+
 #----------------------------------------------------------------------
 # Model through calibration and conversion
 #----------------------------------------------------------------------
@@ -48,12 +55,14 @@ def test_ideal_line_reads_skew_over_tau_plus_half_scale(image):
     assert np.all(np.abs(model.mean_codes(counts) - (skews / tau + 3.5)) <= 2 / window)
     assert counts.zero_inserted == [96, 96, 96, 48, 0, 0, 0]
     delays = calibration.cell_delays(counts.rings, model.GATE_CYCLES * params["period"])
-    assert delays == pytest.approx([tau] * 7, abs=0.5e-12)
+    assert delays == pytest.approx(counted_delays(params), rel=1e-12)
 
+    # the counts' quantisation reads every cell 0.68 ps short, a gain error
+    # that grows to the edge of the range
     results = model.figures(params, counts)
     assert results["inl_cal_tau"] < 0.003
     assert results["inl_raw_tau"] < 0.003
-    assert results["cal_error_tau"] < 0.01
+    assert results["cal_error_tau"] == pytest.approx(0.9 * 3.5 * (1 - delays[0] / tau), abs=0.003)
 
 
 def test_long_cell_bends_the_raw_curve_and_calibration_removes_it(image):
@@ -68,8 +77,9 @@ def test_long_cell_bends_the_raw_curve_and_calibration_removes_it(image):
     assert np.all(np.abs(inserted - skews - mean_reference(params)) <= 2 * tau / window)
 
     delays = calibration.cell_delays(counts.rings, model.GATE_CYCLES * params["period"])
-    assert delays[5] == pytest.approx(172.8e-12, abs=0.5e-12)
-    assert delays[4] == pytest.approx(144e-12, abs=0.5e-12)
+    assert delays == pytest.approx(counted_delays(params), rel=1e-12)
+    assert delays[5] == pytest.approx(172.8e-12, abs=1.5e-12)
+    assert delays[4] == pytest.approx(144e-12, abs=1.5e-12)
 
     line = np.concatenate([[0.0], np.cumsum(steps(params))])
     expected = np.interp(skews + mean_reference(params), line, np.arange(8))
@@ -81,7 +91,7 @@ def test_long_cell_bends_the_raw_curve_and_calibration_removes_it(image):
     results = model.figures(params, counts)
     assert results["inl_raw_tau"] == pytest.approx(abs(want), abs=0.01)
     assert results["inl_cal_tau"] < 0.003
-    assert results["cal_error_tau"] < 0.01
+    assert results["cal_error_tau"] < 0.02
 
 
 def test_zero_step_keeps_static_offsets_and_removes_them(image):
@@ -96,9 +106,11 @@ def test_zero_step_keeps_static_offsets_and_removes_them(image):
     assert sum(counts.zero_inserted) / counts.zero_cycles == pytest.approx(3.5 + shift, abs=2 / 96)
     assert np.all(np.abs(model.mean_codes(counts) - (skews / tau + 3.5 + shift)) <= 2 / window)
 
+    # without the zero step the offset stays, scaled by the counted tau
     delays = calibration.cell_delays(counts.rings, model.GATE_CYCLES * params["period"])
     raw = np.array([calibration.calibrated_skew(list(n), window, delays) for n in counts.inserted])
-    assert np.all(np.abs(raw - skews) / tau == pytest.approx(shift, abs=0.01))
+    gain = np.mean(delays) / tau
+    assert (raw - skews * gain) / tau == pytest.approx(np.full(len(skews), shift * gain), abs=0.003)
     assert model.figures(params, counts)["cal_error_tau"] < 0.02
 
 
@@ -110,14 +122,15 @@ def loop_equation(params, skews, window, ignored=16, zero_window=96):
     select = v > thresholds
     cycle = 0
 
-    def run(skew, skipped, counted):
+    def run(skew, skipped, counted, zero=False):
         nonlocal v, select, cycle
+        names = ("zref3", "zref4") if zero else ("dref3", "dref4")
         codes = []
         for _ in range(skipped + counted):
-            dref = params["dref4"] if cycle % 2 else params["dref3"]
+            reference = params[names[cycle % 2]] + (0.0 if zero else skew)
             cycle += 1
             codes.append(int(select.sum()))
-            error = skew + dref - u[select].sum()
+            error = reference - u[select].sum()
             charge = (params["iup"] * (max(error, 0) + params["trst"]) - params["idn"] * (max(-error, 0) + params["trst"])
                       + params["ios"] * params["period"])
             v = (1 - params["lambda"]) * v + 2 * charge / params["cint"]
@@ -125,7 +138,7 @@ def loop_equation(params, skews, window, ignored=16, zero_window=96):
         return np.mean(codes[skipped:])
 
     # the first ignored cycle after CAL falls is held
-    zero = run(0.0, ignored - 1, zero_window)
+    zero = run(0.0, ignored - 1, zero_window, zero=True)
     return zero, np.array([run(skew, ignored, window) for skew in skews])
 
 
@@ -141,7 +154,8 @@ def test_model_follows_the_loop_equation(image):
     assert np.all(np.abs(model.mean_codes(counts) - codes) <= 2 / window)
 
     delays = calibration.cell_delays(counts.rings, model.GATE_CYCLES * params["period"])
-    assert delays == pytest.approx(list(steps(params)), abs=0.5e-12)
+    assert delays == pytest.approx(counted_delays(params), rel=1e-12)
+    assert delays == pytest.approx(list(steps(params)), abs=2.5e-12)
 
 
 def test_typical_integrator_stays_inside_the_flash_range(image):

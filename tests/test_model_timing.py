@@ -18,6 +18,7 @@ module timing_bench;
     logic [7:1] therm;
     logic       ring_out;
     realtime    rises [$];
+    realtime    started;
 
     allot_model #(.PARAMS("@PARAMS@")) dut (.*);
 
@@ -33,10 +34,12 @@ module timing_bench;
         // ring with cell 2 alone, then stopped
         cal_sel <= 7'b0000010;
         @(negedge clka) ring_en <= 1'b1;
+        started = $realtime;
         repeat (100) @(negedge clka);
         ring_en <= 1'b0;
         #1;
         $display("ring_rises %0d", rises.size());
+        $display("ring_first %.6f", rises[0] - started);
         $display("ring_period %.6f", (rises[rises.size() - 1] - rises[0]) / (rises.size() - 1));
         @(negedge clka);
         $display("ring_stopped %b", ring_out);
@@ -80,6 +83,7 @@ def test_ring_runs_at_its_period_with_cal_and_ring_en(lines):
     # p0 = 2.2 ns, p2 = 2.488 ns in the ideal case
     assert int(lines["ring_rises"][0]) > 350
     assert float(lines["ring_period"][0]) == pytest.approx(2.488, abs=1e-5)
+    assert float(lines["ring_first"][0]) == pytest.approx(0.050, abs=1e-6)
     assert lines["ring_stopped"] == ["0"]
     assert lines["ring_without_cal"] == ["0"]
 

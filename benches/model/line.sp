@@ -97,14 +97,21 @@ Cws7   sel7 0 2f
 *----------------------------------------------------------------------
 * Both clock paths up to the line buffers, so that each clock pin carries
 * the load it has in allot_core. The reference line runs in its own deck.
-XZN    zerob zero 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XZP    zerob zero vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XZB    clkb clka zero zerob clkb_zmux vdd 0 tg_mux
-XZA    clka clkb 0    vdd   clka_zmux vdd 0 tg_mux
-XBLA   clka_zmux clka_line  vdd 0 allot_core_buffer
-XBLB   clkb_zmux clkb_line  vdd 0 allot_core_buffer
+* CAL holds both line buffers low through the ring windows, as in
+* allot_core.
+XZM    clka clkb zero clka_zmux clkb_zmux vdd 0 allot_core_zero_mux
+XCN    calb cal  0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCP    calb cal  vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XBLA   clka_zmux calb clka_line vdd 0 allot_core_line_buffer
+XBLB   clkb_zmux calb clkb_line vdd 0 allot_core_line_buffer
 XBCA   clka      clka_logic vdd 0 allot_core_buffer
 XBCB   clkb      clkb_logic vdd 0 allot_core_buffer
+
+* quiet-test input of dtc_select on CLKA_LINE, and its twin on CLKB_LINE
+XQAN   quieta clka_line 0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XQAP   quieta clka_line vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+XQN    quietb clkb_line 0   0   sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XQP    quietb clkb_line vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 XLINE  clka_line ring sel7 sel6 sel5 sel4 sel3 sel2 sel1 cal cka_d tap vdd 0 delay_line
 XRET   tap ring_en ring ring_out vdd 0 ring_return
@@ -129,7 +136,7 @@ XCNTP  cnt_in  ring_out vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ad=0.34p as
 .csparam stretch = {stretch}
 
 .control
-save v(vdd) v(clka) v(cka_d) v(ring_out)
+save v(vdd) v(clka) v(cka_d) v(ring_en) v(ring_out)
 run
 let vh = v(vdd)[length(v(vdd)) - 1]/2
 
@@ -151,11 +158,17 @@ end
 * Ring periods, one on rising and one on falling crossings
 *----------------------------------------------------------------------
 * The first rising edge of RING_OUT comes from RING_EN, not from the ring,
-* so the rising count starts at the second.
+* so the rising count starts at the second. The delay to that first edge
+* sets the ring's phase against the counter gate.
 let k = 0
 while k < 8
   let t0 = tring + k*window
   let t1 = t0 + 6n*stretch
+  let sk = -1
+  meas tran sk trig v(ring_en) val=$&vh rise=1 td=$&t0 targ v(ring_out) val=$&vh rise=1 td=$&t0
+  set idx = "$&k"
+  let start{$idx} = sk
+  print start{$idx}
   let ra = -1
   let rb = -1
   let fa = -1
@@ -165,7 +178,6 @@ while k < 8
   meas tran fa when v(ring_out)=$&vh fall=1 from=$&t0 to=$&t1
   meas tran fb when v(ring_out)=$&vh fall=2 from=$&t0 to=$&t1
   let pk = (rb - ra + fb - fa)/2
-  set idx = "$&k"
   let period{$idx} = pk
   print period{$idx}
   let k = k + 1

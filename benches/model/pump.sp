@@ -67,6 +67,10 @@ Rcal   cal_s   cal 50
 XBCA   clka    clka_logic vdd 0 allot_core_buffer
 XBCB   clkb    clkb_logic vdd 0 allot_core_buffer
 XCLR   clka_logic clkb_logic cal clr cald vdd 0 pfd_clear
+
+* strobe inverter, the other load on CLKA_LOGIC
+XMNS   strobe  clka_logic 0   0   sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+XMPS   strobe  clka_logic vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 XPFD   cka ckb clr up upb dn dnb vdd 0 pfd
 XCP    up upb dn dnb sump sumn vcm ibcp vdd 0 charge_pump
 
