@@ -24,6 +24,30 @@ XMP2 OUT MID VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd
 .ends allot_core_buffer
 
 *----------------------------------------------------------------------
+* Zero mux and its twin
+*----------------------------------------------------------------------
+* The twin on the CLKA path is held on CLKA. Both muxes load both clocks
+* with one pass gate each, so the zero reading holds the muxes and line
+* buffers with their own mismatch. Every select is driven by an equal
+* inverter: the clock edges kick a select through the pass gates by about
+* 110 mV, and a select driven from the 50 ohm logic output beside one from
+* a small inverter made the ZERO-high leg 6 ps slower at typ.
+.subckt allot_core_zero_mux CLKA CLKB ZERO CLKA_ZMUX CLKB_ZMUX VDD VSS
+XZN1 ZEROB ZERO  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XZP1 ZEROB ZERO  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZN2 ZEROD ZEROB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XZP2 ZEROD ZEROB VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZB  CLKB CLKA ZEROD ZEROB CLKB_ZMUX VDD VSS tg_mux
+
+* twin selects from the same pair of inverters, input tied low
+XTN1 TWINB VSS   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XTP1 TWINB VSS   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XTN2 TWIND TWINB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XTP2 TWIND TWINB VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XZA  CLKA CLKB TWIND TWINB CLKA_ZMUX VDD VSS tg_mux
+.ends allot_core_zero_mux
+
+*----------------------------------------------------------------------
 * Line input buffer, held low while EN is low
 *----------------------------------------------------------------------
 * Holds both line inputs static during calibration, so no clock edge
@@ -46,13 +70,7 @@ XMP2 OUT MID VDD VDD sg13_lv_pmos w=2.0u l=0.13u ng=1 m=1 ad=0.680p as=0.680p pd
 + THERM7 THERM6 THERM5 THERM4 THERM3 THERM2 THERM1 RING_OUT VDD VSS
 
 * zero mux, CLKA into the reference path while ZERO is high
-* The twin on the CLKA path is held on CLKA. Both muxes load both clocks
-* with one pass gate each, so the zero reading holds the muxes and line
-* buffers with their own mismatch.
-XZN  ZEROB ZERO    VSS  VSS sg13_lv_nmos w=0.5u  l=0.13u ng=1 m=1 ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XZP  ZEROB ZERO    VDD  VDD sg13_lv_pmos w=1u    l=0.13u ng=1 m=1 ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
-XZB  CLKB  CLKA ZERO ZEROB CLKB_ZMUX VDD VSS tg_mux
-XZA  CLKA  CLKB VSS  VDD   CLKA_ZMUX VDD VSS tg_mux
+XZM  CLKA CLKB ZERO CLKA_ZMUX CLKB_ZMUX VDD VSS allot_core_zero_mux
 
 * line buffers, one each, so both line inputs see equal drive
 * Both are held low while CAL is high, the same gating in both paths.
