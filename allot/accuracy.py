@@ -33,9 +33,9 @@ def true_skew():
     return float(os.environ.get("SIGNOFF_SKEW", report.SKEW_ACCURACY))
 
 
-def ring_settings(k, clocks=1, fine=0):
+def ring_settings(k, clocks=1, fine=0, window=converter.RING_WINDOW):
     """Deck parameters of ring k (cell k alone inserted, none for k = 0)."""
-    return {**({f"sel{k}": 1} if k else {}), "clocks": clocks, "fine": fine}
+    return {**({f"sel{k}": 1} if k else {}), "clocks": clocks, "fine": fine, "window": window}
 
 
 def simulate(folder, name, deck, header, netlist, settings):
@@ -48,11 +48,11 @@ def simulate(folder, name, deck, header, netlist, settings):
     return read_wrdata(os.path.join(here, record))
 
 
-def ring_periods(pool, folder, header, netlist, clocks=1, prefix="ring", fine=0):
-    """Futures of P_0 .. P_7 (s), each ring in its own transient."""
+def ring_periods(pool, folder, header, netlist, clocks=1, prefix="ring", fine=0, window=converter.RING_WINDOW):
+    """Futures of P_0 .. P_7 (s), each ring in its own transient, measured over window (s)."""
     def period(k):
-        record = simulate(folder, f"{prefix}{k}", RING_DECK, header, netlist, ring_settings(k, clocks, fine))
-        return converter.ring_period(record)
+        record = simulate(folder, f"{prefix}{k}", RING_DECK, header, netlist, ring_settings(k, clocks, fine, window))
+        return converter.ring_period(record, window=window)
     return [pool.submit(period, k) for k in RINGS]
 
 

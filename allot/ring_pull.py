@@ -10,8 +10,10 @@ sign-off (benches/accuracy/ring.sp): with CLKA and CLKB running, as the
 product calibrates, and with both held low.  Every run is one ngspice thread
 in its own folder, all side by side, at reltol 1e-4, because at 1e-3 the
 period of one ring at slow_cold moved by up to 2 ps with the time steps
-alone.  pull_pct is the largest change of any tau_k = (P_k - P_0) / 2
-between the two, as a share of the held tau_k.
+alone.  At that tolerance every ring at slow_cold moved by the same 0.2 to
+0.3 ps, so a window of four CLKA cycles is enough.  pull_pct is the largest
+change of any tau_k = (P_k - P_0) / 2 between the two, as a share of the
+held tau_k.
 """
 
 import sys
@@ -19,12 +21,16 @@ from concurrent.futures import ThreadPoolExecutor
 
 from allot import accuracy, converter, spice
 
+WINDOW = 40e-9
+
 
 def main():
     folder, header, netlist = spice.environment()
     with ThreadPoolExecutor(2 * len(accuracy.RINGS)) as pool:
-        running = accuracy.ring_periods(pool, folder, header, netlist, clocks=1, prefix="running", fine=1)
-        held = accuracy.ring_periods(pool, folder, header, netlist, clocks=0, prefix="held", fine=1)
+        running = accuracy.ring_periods(pool, folder, header, netlist, clocks=1, prefix="running", fine=1,
+                                       window=WINDOW)
+        held = accuracy.ring_periods(pool, folder, header, netlist, clocks=0, prefix="held", fine=1,
+                                    window=WINDOW)
         running = [ring.result() for ring in running]
         held = [ring.result() for ring in held]
 

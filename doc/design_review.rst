@@ -290,3 +290,123 @@ state.
      - Ports and device counts updated in the netlists and the design
        notes.
      - None.
+
+5. Review of the built converter
+================================
+
+The release that met every row was read as netlists, benches, logic and
+layout, together with the planned split of the accuracy bench, the drawn
+comparator and pump and the DWA mode. Scratch runs of allot_core with a
+calibration ring and the clocks running or held gave the figures of W2.
+The table gives the state of each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - A DWA pointer that moves on the rising edge of CLKA changes CAL_SEL
+       while dtc_select's latch closes (0.1 to 0.3 ns after the pad), so the
+       line may insert 0 to 6 cells while the logic counts 3.
+     - serious
+     - Open. The selects and their code are to be registered on the rising
+       edge and the pointer moved on the falling edge, with the flow holding
+       setup to the latch's closing time. DWA is not built yet.
+     - Planned: the per-cycle select check of the ``sequence`` bench and the
+       flow constraints on THERM and CAL_SEL.
+   * - W2
+     - The clock edges pull the calibration rings. With cell 4 inserted the
+       ring ran 2.4 ps faster at typ and 5.1 ps at slow_cold with the clocks
+       running, so tau_4 read 0.6% and 1.0% low, and a ring near a multiple
+       of the clock rate could lock.
+     - serious
+     - Both line buffers hold their outputs low while CAL is high (a NAND
+       first stage, the same in both paths), and the quiet test of
+       dtc_select takes the held line input in place of the logic clock,
+       with a twin load on the reference side. The PFD clear and its inputs
+       are static during CAL.
+     - ``ring_pull`` at typ and slow_cold, all eight rings at reltol 1e-4
+       (row ring_pull, at most 0.5%).
+   * - W3
+     - The planned DWA rows pass with the pointer stuck: the model's INL
+       before calibration is 0.026 tau, and a transistor run at +200 ps
+       meets 20 ps either way.
+     - serious
+     - Open with DWA: per-sample rows against the thermometer INL and the
+       partial-sum bound, pointer checks in the logic bench, the select
+       check on transistors and a planted stuck pointer.
+     - Planned: ``model_inl`` in DWA mode, ``logic``, ``sequence``.
+   * - W4
+     - The rows planned for the drawn comparator and pump cannot fail from a
+       layout fault: a sigma removes a common shift, and a
+       capacitance-only extraction does not move the pump's settled current.
+     - serious
+     - Open with the layout of both blocks: the comparator's offset without
+       mismatch within 1 mV on the extracted cell, and the pump's row on
+       the charge of one short pulse.
+     - Planned: configurations of the comparator and the charge pump, and
+       a planted layout fault.
+   * - W5
+     - One transient of rings, zero step and conversion with allot_ctrl
+       through d_cosim set the wall time of CI (about 100 of 103 minutes
+       on the slower machine).
+     - serious
+     - ``accuracy`` runs the eight rings, the zero step and the conversion
+       as separate transients side by side, with PWL controls. allot_ctrl
+       runs in the loop in the short ``sequence`` bench (two-ring mode, a
+       gate of 2 and 4 ignored cycles).
+     - The clean-clone run's ``/usr/bin/time`` figures and the bench-time
+       table of the design notes, section 8.
+   * - W6
+     - The op-amp's output sinks sit below V_DSsat at every corner, and the
+       input pair and CMFB error pair keep 17 and 24 mV at slow_hot, so the
+       gain there is 50.6 dB.
+     - serious
+     - Bias redesigned for at least 50 mV of V_DS - V_DSsat on every device
+       at every corner, the input pair taken at the summing-node peak of a
+       pump pulse.
+     - ``integrator_ac`` prints the smallest margin and its device (row
+       opamp_saturation at every corner).
+   * - W7
+     - A 14-bit ring count wraps at 1 GHz with a gate of 1639 cycles or
+       more.
+     - serious
+     - The count is 15 bits and the gate register keeps its range of 1 to
+       2047.
+     - ``logic``: a case with the ring at 1 GHz and a gate of 2047.
+   * - W8
+     - The flow timed THERM 2 ns after the rising edge, gave synthesis no
+       clock period and checked no pulse width, slew or capacitance on the
+       1 GHz ring clock.
+     - serious
+     - THERM against the falling edge of CLKA (0.8 ns after it), the RING_OUT
+       buffer's slow-corner slew on ring_out, the CLKA period given to
+       synthesis, and violator counts of the three checks.
+     - ``flow``: rows flow_min_pulse, flow_slew and flow_cap.
+   * - W9
+     - The model counted every ring period in the gate, while the logic
+       counts behind a divide-by-four prescaler with both gate edges
+       resampled.
+     - serious
+     - The model counts as the logic does.
+     - ``model_inl`` and ``accuracy`` (model_agreement).
+   * - W10
+     - Agreement between model and transistors was shown at one skew. Three
+       of the 19 sweep points differ by more than 0.07 code.
+     - serious
+     - The datasheet states every sweep point that misses. The
+       fine-tolerance reruns of the other two points are open.
+     - ``model_sweep`` beside the transistor sweep, outside CI.
+   * - W11
+     - The model's zero step used the conversion-mode reference delays,
+       although CLKA reaches the reference line through the zero mux's
+       other input.
+     - minor
+     - The reference path is simulated in both states of ZERO, and the
+       model uses the zero-state delays in the zero step.
+     - The model's reference block simulation.

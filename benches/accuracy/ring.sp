@@ -14,11 +14,12 @@ ALLOT calibration ring: allot_core in CAL with one ring enabled
 .param sel7 = 0
 .param clocks = 1
 .param skew   = 200p
-.param start  = 20n
+.param start  = 10n
 * the ring starts just after a falling edge of CLKA and is measured over
-* the eight whole CLKA cycles that follow its first one
+* whole CLKA cycles from 5 ns after its start
+.param window  = 80n
 .param ring_on = {start + 15.1n}
-.param tstop   = {start + 101n}
+.param tstop   = {ring_on + 6n + window}
 
 *----------------------------------------------------------------------
 * Supply and references
