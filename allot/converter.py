@@ -215,11 +215,8 @@ def flash_check(record, edges, band=FLASH_BAND):
 
 
 #----------------------------------------------------------------------
-# Counts of the control logic against the waveform
+# Counts that the logic's host writes
 #----------------------------------------------------------------------
-RING_COUNT_STEP = 4
-
-
 def read_counts(path):
     """Figures that the logic's host wrote as 'name = value' lines."""
     values = {}
@@ -244,44 +241,11 @@ def count_value(counts, name):
     return counts[name]
 
 
-def ring_count_check(record, counts, step=RING_COUNT_STEP):
-    """Ring and code counts of allot_ctrl held against this record.
-
-    Each M_k must lie within one prescaler step of the RING_OUT periods
-    between its gate edges (CLKA-domain times that the host wrote, in ns),
-    and n_k and n0_k must equal the codes sampled from THERM in the same
-    windows.
-    """
-    half = supply(record) / 2
-    ring_edges = crossings(record.time, record[RING_OUT], half, rising=True)
-    ring_errors = 0
-    worst = 0.0
-    for k in range(8):
-        opened = count_value(counts, f"gate_open{k}") * 1e-9
-        closed = count_value(counts, f"gate_close{k}") * 1e-9
-        if not closed > opened:
-            raise ValueError(f"gate of ring {k} closes at {closed:.4e} s, not after it opens at {opened:.4e} s")
-        inside = ring_edges[(ring_edges >= opened) & (ring_edges < closed)]
-        if len(inside) < 2:
-            raise ValueError(f"ring {k} has {len(inside)} RING_OUT edges inside its gate")
-        periods = (closed - opened) / float(np.median(np.diff(inside)))
-        miss = abs(count_value(counts, f"m{k}") - periods)
-        worst = max(worst, miss)
-        ring_errors += miss > step
-
-    code_errors = 0
-    windows = {"n": conversion_edges(record), "n0_": zero_edges(record)}
-    for prefix, edges in windows.items():
-        for k, inserted in enumerate(insertion_counts(record, edges), start=1):
-            code_errors += count_value(counts, f"{prefix}{k}") != inserted
-    return {"ring_count_errors": ring_errors, "ring_count_worst": worst, "code_count_errors": code_errors}
-
-
 #----------------------------------------------------------------------
 # Calibration rings of the split accuracy bench
 #----------------------------------------------------------------------
 # A ring record starts its ring just after a falling edge of CLKA and is
-# measured over the eight whole CLKA cycles that follow the first one.
+# measured over whole CLKA cycles from 5 ns after the start.
 RING_WINDOW_DELAY = 5e-9
 RING_WINDOW = 80e-9
 

@@ -101,3 +101,14 @@ def test_a_window_longer_than_the_record_fails():
     rec = record()
     with pytest.raises(ValueError, match="CLKA cycles"):
         converter.sequence_check(rec, counts(rec, window_cycles=40), sorted(PERIODS))
+
+
+def test_counts_file_is_read_and_a_garbled_one_fails(tmp_path):
+    good = tmp_path / "counts.txt"
+    good.write_text("gate = 2\nm0 = 8\n")
+    assert converter.read_counts(good) == {"gate": 2.0, "m0": 8.0}
+    for text in ("m0 8\n", "m0 = eight\n", "m0 = 8\nm0 = 8\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(ValueError):
+            converter.read_counts(bad)

@@ -29,12 +29,12 @@ turn the remaining time difference into charge, and the flash quantises it
 into the next code.
 
 ```
- CLKA -+-> zero twin -> buffer -> delay_line (drawn) -> CKA_D -+
-       |                 SEL[7:1] ^        | TAP              +-> pfd -> charge_pump -> integrator -> flash -> THERM[7:1]
-       |         ring_return -----+--------+                  |   UP/DN     40 uA        0.2 pF      7 x preamplifier
- CLKB -+-> zero mux -> buffer -> ref_line (drawn delay_line, 3 cells + cell 4 every other cycle) -> CKB_D     + StrongARM
-       ZERO high: CLKA into the reference path
-                      dtc_select <- THERM[7:1], CAL_SEL[7:1], CAL; latch opens while the line is quiet
+ CLKA -+-> zero twin -> gated buffer -> delay_line (drawn) -> CKA_D -+
+       |                       SEL[7:1] ^        | TAP              +-> pfd -> charge_pump -> integrator -> flash -> THERM[7:1]
+       |               ring_return -----+--------+                  |   UP/DN     40 uA        0.2 pF      7 x preamplifier
+ CLKB -+-> zero mux -> gated buffer -> ref_line (drawn delay_line, 3 cells + cell 4 every other cycle) -> CKB_D     + StrongARM
+       ZERO high: CLKA into the reference path; CAL high: both line inputs held low
+                      dtc_select <- THERM[7:1], CAL_SEL[7:1], CAL; latch opens while the line input and output are low
                       pfd_clear  <- CLKA, CLKB, CAL; clears the PFD while both clocks are low or CAL is held
 ```
 
@@ -148,6 +148,19 @@ crossings and the block mismatch runs are recorded in
 
 ## 3. Use
 
+On a fresh machine of the project's image, two commands do the whole job:
+
+    make skew     # the converter at typ: rings, zero step and conversion at +200 ps
+    make test     # the unit tests and every sign-off configuration
+
+Each target that simulates first installs the Python packages of
+`requirements.txt` (numpy, pytest, matplotlib) and draws the delay line, so
+nothing has to be built by hand. ngspice (with its Icarus co-simulation
+library), Icarus Verilog, Yosys, OpenROAD with its flow scripts under
+`FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `PDK_ROOT` and
+`signoff` come with the machine image, and `.ci/run` installs make, patch
+and rsync where they are missing.
+
 The sign-off command `signoff` is a required tool. It runs every bench of
 `signoff/allot.toml` and `signoff/delay_line.toml` at the corners of the
 locked limits and judges each figure. Only a last line of `SIGNOFF PASS` is
@@ -159,11 +172,13 @@ The targets of the Makefile are listed below.
 | Target | Does |
 |---|---|
 | `make test` | the Python unit tests and `signoff run` on every configuration in `signoff/`, side by side, each printed whole when it ends (the test command of CI) |
+| `make skew` | the split accuracy bench at typ (eight rings, zero step and conversion at +200 ps side by side), printing its figures and last the calibrated skew (`skew_ps`) |
 | `make gds` | draws build/gds/delay_line.gds with KLayout |
 | `make plot` | doc/delay_line_layout.png from the built GDS |
-| `make skew` | the converter at typ through calibration, zero step and conversion at +200 ps, printing the calibrated skew (`skew_ps`) |
+| `make setup` | installs the Python packages of `requirements.txt` |
 | `make bench BENCH=ring_line CORNER=slow_cold` | one bench at one corner |
 | `make -j3 sweep` | the calibrated error at 19 skews over three corners, outside CI |
+| `make fine` | the accuracy bench at -200 and +200 ps at reltol 1e-4, outside CI |
 | `make -j3 model-sweep` | the model at the same skews and corners, from block simulations of each corner |
 | `make datasheet-plots` | the datasheet curves from the recorded runs |
 | `make extra` | block benches at the corner crossings and under mismatch, outside CI |
@@ -172,12 +187,7 @@ A whole-converter record is plotted (integrator outputs against the flash
 thresholds, summing nodes, code) with
 `python3 -m allot.waveplot RECORD IMAGE [START_NS END_NS]`.
 
-CI (`.ci/run`) installs the packages it needs and runs `make test`. The
-Python package needs numpy, pytest and matplotlib (`requirements.txt`).
-ngspice (with its Icarus co-simulation library), Icarus Verilog, Yosys,
-OpenROAD with its flow scripts under `FLOW_HOME`, KLayout, Magic, Netgen,
-the IHP SG13G2 PDK under `PDK_ROOT` and `signoff` come with the machine
-image.
+CI (`.ci/run`) installs the packages it needs and runs `make test`.
 
 ## 4. Contents
 
@@ -190,7 +200,7 @@ The repository is laid out as follows.
 | `model/` | allot_model, the real-number model of allot_core, and its calibration harness |
 | `flow/` | the OpenROAD flow configuration, constraints and report script of allot_ctrl |
 | `layout/` | the KLayout script that draws the delay line, and its plot |
-| `benches/` | ngspice testbenches, one a figure group; `model/` the block simulations of the model, `cosim/` the logic's host in the accuracy run, `logic/` the logic testbench and reset test |
+| `benches/` | ngspice testbenches, one a figure group; `accuracy/` the ring and window transients of the accuracy and ring_pull benches, `sequence/` allot_ctrl with its host in the loop through d_cosim, `model/` the block simulations of the model, `logic/` the logic testbench and reset test |
 | `allot/` | host analysis: ring calibration, zero step, calibrated skew, bench figures, command benches, model figures, noise estimate, plots |
 | `tests/` | unit tests of the host analysis, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |

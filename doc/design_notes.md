@@ -510,3 +510,88 @@ edges, does not see. With the drivers in place the ring-to-line match is
 (integrator.sp) in the run folder was included by allot_core.sp itself and
 ngspice crashed on the recursion. The command benches name their copies
 model_*.sp and accuracy.sp.
+
+9.8 **Model counts through the logic.** The model ran its own counter over
+every ring period in the gate, so it missed the product's count error.
+model_run now runs allot_model under allot_ctrl and reads M_k, n_k and n0_k
+from its registers. RING_OUT rises ring_start after RING_EN (85 ps at typ,
+130 ps at slow_cold, 61 ps at fast_cold, block simulation of the line), which
+sets the ring's phase against the gate. Every stored count is a multiple of
+four. Over the eight typ samples of model_inl the tau_k from the counts lie
+1.0 to 2.0 ps from those of the ring periods. On the same parameter files
+this moved inl_calibrated by at most 0.003 tau.
+
+9.9 **Output arguments in Icarus.** An automatic task whose output argument
+was an element of a module-level array left that element unwritten, so
+every count read back as 0. model_run passes each value through a local
+variable.
+
+9.10 **Ring count overflow.** The ring counter held 14 bits, so a ring at
+its 1 GHz limit with a gate of 2047 cycles wrapped without a flag (20,468
+periods read as 4084). The count is now 15 bits, the gate register keeps
+its range, and the logic bench checks that case exactly with a bare ring
+at 1.0001 ns.
+
+9.11 **Tail of the all-cells ring.** The all-cells ring of two-ring mode
+runs near 154 MHz at slow_cold, and its count settles up to eight ring
+periods (52 ns) after the gate closes, longer than the tail of four cycles.
+The tail is now eight cycles, which covers rings down to 100 MHz, so every
+ring takes GATE + 11 cycles. The logic bench fails any ring that stops
+before its resampled gate has closed.
+
+9.12 **Flow constraints.** The flow timed THERM 2 ns after the rising
+edge, although it is valid 0.8 ns after the falling edge. Synthesis got a
+clock period of 0, because the platform read the SDC variable literally,
+and no check covered pulse width, slew or capacitance. THERM is now
+constrained against the falling edge, synthesis gets the 10 ns period
+through ABC_CLOCK_PERIOD_IN_PS, and ring_out carries the RING_OUT buffer's
+slew at the slow corner (88 ps at 105 C, ngspice with the flop's clock pin
+and the routed net as load). The prescaler flop needs 0.31 ns of low pulse
+and gets 0.50 ns at 1 GHz.
+
+## 10. Calibration rings, zero mux and op-amp
+
+10.1 **Clock pull on the rings.** In calibration the line input stayed on
+the zero mux's output, which carried CLKA, the quiet test of dtc_select took
+CLKA_LOGIC, and the reference line ran on CLKB. With cell 4 inserted the
+ring ran 2.4 ps faster at typ and 5.1 ps at slow_cold with the clocks
+running than with them held (design review, third round, W2). Both line
+buffers now have a NAND first stage that holds their outputs low while CAL
+is high, the quiet test takes CLKA_LINE, and CLKB_LINE carries a twin of
+that load. After the change the same ring at typ, reltol 1e-3, ran 0.9 ps
+faster with the clocks running, and the bare ring 0.4 ps faster.
+
+10.2 **Ring periods at reltol 1e-3.** That residual was mostly numerical.
+With the clock sources driving only a dummy load, so that the time steps
+still break at every clock edge, ring 6 at slow_cold moved by 1.8 ps
+against its held run, and 80 ns windows of one held run scattered by 1.4
+ps. At reltol 1e-4 every ring at slow_cold moved by the same 0.2 to 0.3 ps
+between clocks running and held, and the cells agreed within 0.3 ps, where
+at 1e-3 they spread over 4 ps. The ring_pull bench therefore runs at 1e-4,
+and reads 0.017% at typ and 0.035% at slow_cold (scratch runs of the
+bench). The accuracy rings keep reltol 1e-3, at which they read tau_k of
+145.3 to 147.1 ps at typ, against 144.3 to 144.9 ps at 1e-4.
+
+10.3 **Zero mux legs.** In the zero step CLKA passed the ZERO-high leg of
+the zero mux 6.1 ps slower at typ than the twin's leg, 11.8 ps at slow_cold
+and 3.6 ps at fast_cold (block simulation of the reference path in both
+states of ZERO). The clock edges kick the selects through the pass gates by
+about 110 mV on the node driven by the small ZEROB inverter, but only 4 mV
+on ZERO, driven from the 50 ohm logic output. The zero step took the
+difference for an offset, and the model's calibrated_error rose from 0.040
+to 0.083 tau. Every select of both muxes is now driven by an equal pair of
+inverters, which brought the legs within 0.4 ps in a probe deck.
+
+10.4 **Op-amp devices outside saturation.** The 4/2 um output sink units
+had a V_DSsat of 0.19 to 0.22 V, but the cascode bias left them 0.15 V
+(XM7 at -74 mV at slow_hot). The input pair kept 17 mV at rest and -97 mV
+through a full-scale pump pulse, because the output PMOS needed 0.59 V of
+V_SG, and the CMFB error pair kept 24 mV. The NBIAS mirror now uses 12/2
+um units, the cascodes are 14/0.5 um with a 70 um bias resistor, 52 output
+PMOS of 1/0.6 um need 0.47 V, and a 12/1.5 um input pair lowers the tail to
+0.26 V. The least margin is 65 mV at slow_hot on XMC0, the input pair keeps
+66 mV through the pulse, and the gain is 61.0 to 66.5 dB over the corners
+(50.6 to 60.4 before). Wider CMFB units or doubled sense resistors each
+took cmfb_pm_deg to 41 to 47 degrees at fast_cold and were not kept, and a
+seventh sink unit took the op-amp to 401 uW at fast_cold. The loop's
+unity-gain frequency is 17 to 23% lower than before.
