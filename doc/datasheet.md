@@ -58,7 +58,7 @@ references come from the system.
 | IBIAS | in | 10 uA bias current into the core |
 | VREFP, VREFN | in | ladder references, 0.76 V and 0.44 V |
 | VCM | in | integrator common mode, 0.6 V |
-| CAL | in | calibration: rings, PFD cleared, integrator held |
+| CAL | in | calibration: rings, PFD cleared, integrator held, both line inputs held low |
 | ZERO | in | zero step: CLKA into the reference path |
 | CAL_SEL[7:1] | in | cell inserted in the ring during CAL |
 | RING_EN | in | ring enable, rings run only while CAL is high |
@@ -96,36 +96,58 @@ scale saturate the code at 0 or 7.
 Calibration starts two CLKA cycles after reset and again whenever bit 0 of
 CTRL is written. CAL rises, and for k = 0 to 7 the sequencer selects cell k
 alone (none for k = 0), enables the ring one cycle later, lets it start for
-one cycle, opens the gate for GATE cycles, keeps the ring running for four
+one cycle, opens the gate for GATE cycles, keeps the ring running for eight
 more cycles while the gate closes in the ring domain, and stops it. M_k is
-stored one cycle later. CAL then falls and ZERO rises on the same falling
-edge of CLKA. After 16 ignored cycles the zero step counts n0_k over N_0
-cycles, ZERO falls, and after 16 more ignored cycles conversion windows of N
-cycles follow back to back, each latching n_k. With the reset gate of 1024
-cycles calibration takes about 85 us.
+stored one cycle later, so each ring takes GATE + 11 cycles. CAL then falls
+and ZERO rises on the same falling edge of CLKA. After SETTLE ignored cycles
+the zero step counts n0_k over N_0 cycles, ZERO falls, and after SETTLE more
+ignored cycles conversion windows of N cycles follow back to back, each
+latching n_k. With the reset gate of 1024 cycles calibration takes about
+85 us.
+
+While CAL is high both line inputs are held low, so no clock edge reaches
+the ring or the loads on its path, and the PFD is held clear. The rings run
+with CLKA and CLKB switching, as in the product. The change of any tau_k
+between clocks running and clocks held is below 0.04% at typ and slow_cold
+(ring_pull, section 5).
+
+In two-ring mode (TWO_RING set in CTRL) the sequencer runs ring 0 and then
+one ring with all seven cells inserted, and stores their counts at M_0 and
+M_7. The mean cell delay is then (T_gate / 14) (1 / M_7 - 1 / M_0) in place
+of the seven tau_k, for the data-weighted averaging mode that is not built
+yet, and the calibration takes two gates instead of eight. The mode is
+sampled when ring 0 stops.
 
 The ring counter runs on RING_OUT through a two-flop ripple prescaler, the
 only flops at the ring rate. The gate crosses into the ring domain through a
-two-flop synchroniser, and the 12-bit counter runs at a quarter of the ring
-rate, so M_k is a multiple of 4 ring periods and lies within 4 periods of
-the true count. With the reset gate that is 1.2 ps of tau_k at typical.
+two-flop synchroniser, and the 13-bit counter runs at a quarter of the ring
+rate, so M_k is a multiple of 4 ring periods, held in 15 bits, and lies
+within 4 periods of the true count. With the reset gate that is about 1.2 ps
+of tau_k at typical. A ring at 1 GHz with the longest gate of 2047 cycles
+reads 20,468 without overflow.
 
-The registers are listed below. GATE, WINDOW and ZERO_WINDOW take effect at
-once, so they must be written before a restart.
+The registers are listed below. Registers are 16 bits, and addresses and
+bits not listed read 0 and ignore writes. GATE, WINDOW, ZERO_WINDOW and
+SETTLE take effect at once, so they must be written before a restart. Every
+write to CTRL rewrites TWO_RING, so a restart in two-ring mode writes 0x0003.
 
-| Address | Register | Access | Content | Reset |
+| Address | Register | Bits | Content | Reset |
 |---|---|---|---|---|
-| 0x00 | CTRL | W | bit 0 written 1 restarts calibration, reads 0 | 0 |
-| 0x01 | STATUS | R | bit 0 calibrating (CAL or ZERO), bit 1 zero step done, bits 15:8 completed conversion windows (wrapping, cleared by a restart) | 0x0001 |
-| 0x02 | GATE | R/W | ring gate in CLKA cycles, 1 to 2047 (0 stores 1) | 1024 |
-| 0x03 | WINDOW | R/W | N, even, bit 0 reads 0 (0 or 1 stores 2) | 96 |
-| 0x04 | ZERO_WINDOW | R/W | N_0, same rules as WINDOW | 96 |
-| 0x08 to 0x0F | M_0 to M_7 | R | ring periods in the gate, 14 bits | 0 |
-| 0x11 to 0x17 | n_1 to n_7 | R | insertions in the last complete conversion window | 0 |
-| 0x19 to 0x1F | n0_1 to n0_7 | R | insertions in the zero step | 0 |
+| 0x00 | CTRL | 0 | RESTART, written 1 restarts calibration after a running ring has stopped, reads 0 | 0 |
+| 0x00 | CTRL | 1 | TWO_RING, stored and read back | 0 |
+| 0x01 | STATUS | 0 | calibrating (CAL or ZERO high, or a restart pending) | 1 |
+| 0x01 | STATUS | 1 | zero step done, n0_k valid, cleared by a restart | 0 |
+| 0x01 | STATUS | 15:8 | completed conversion windows, wrapping, cleared by a restart | 0 |
+| 0x02 | GATE | 10:0 | ring gate in CLKA cycles, 1 to 2047 (0 stores 1) | 1024 |
+| 0x03 | WINDOW | 15:1 | N, even, bit 0 reads 0 (0 or 1 stores 2) | 96 |
+| 0x04 | ZERO_WINDOW | 15:1 | N_0, same rules as WINDOW | 96 |
+| 0x05 | SETTLE | 7:0 | cycles ignored after the release of CAL and of ZERO, 4 to 255 (below 4 stores 4) | 16 |
+| 0x08 to 0x0F | M_0 to M_7 | 14:0 | ring periods in the gate, a multiple of 4; in two-ring mode 0x08 and 0x0F only | 0 |
+| 0x11 to 0x17 | n_1 to n_7 | 15:0 | insertions in the last complete conversion window | 0 |
+| 0x19 to 0x1F | n0_1 to n0_7 | 15:0 | insertions in the zero step | 0 |
 
-Other addresses read 0. The host reads M_k, n_k and n0_k and computes tau_k
-and the calibrated skew (the allot Python package, `allot.calibration`).
+The host reads M_k, n_k and n0_k and computes tau_k and the calibrated skew
+(the allot Python package, `allot.calibration`).
 
 ## 5. Results
 
