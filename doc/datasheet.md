@@ -156,62 +156,87 @@ its figure at typ and at the worst corner where it runs. Transistor rows
 simulate the delay line extracted for capacitance from the drawn layout and
 every other block as its schematic. Model rows run allot_model on
 parameters from block simulations of the same corner and mismatch sample.
-CI 6d5161d is the clean-clone `.ci/run` of commit 6d5161d (`make test`), read
-from its report and run folders. In that run the loop runs at -300, 0
-and +300 ps were stopped by their time-out (design notes, section 8), so
-their rows give CI 8e57f85, the clean-clone run of that commit, whose
-circuits and loop deck are those of this release; the clean-clone run of
-4df66ff gave the same worst-corner figures.
+CI c5c7c00 is the clean-clone `.ci/run` of commit c5c7c00 (`make test`), read
+from its report and run folders. Both configurations ended `SIGNOFF PASS`.
 
 | Row | Limit | typ | Worst corner | Netlist | Run |
 |---|---|---|---|---|---|
-| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.10 | -1.43 (slow_cold) | extracted line | CI 8e57f85 |
-| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (slow_hot) | extracted line | CI 8e57f85 |
-| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.06 | 1.43 (slow_cold) | extracted line | CI 8e57f85 |
-| error_200ps, calibrated error at +200 ps with the zero step | <= 20 ps | 0.47 | typ only | extracted line | CI 6d5161d |
-| power, every supply and reference | <= 1.5 mW | 0.950 | typ only | extracted line | CI 6d5161d |
-| tau_ring_match | <= 3 % | 0.43 | 0.47 (fast_cold) | extracted line | CI 6d5161d |
-| tau_min | >= 95 ps | 144.2 | 108.1 (fast_cold) | extracted line | CI 6d5161d |
-| ring_max_freq | <= 1000 MHz | 451 | 686 (fast_cold) | extracted line | CI 6d5161d |
-| opamp_pm_slow | >= 55 deg | | 67.5 (slow_hot) | schematic | CI 6d5161d |
-| opamp_stable | >= 45 deg | 66.9 | 65.7 (fast_cold) | schematic | CI 6d5161d |
-| cmfb_stable | >= 45 deg | 60.0 | 54.8 (fast_cold) | schematic | CI 6d5161d |
-| comparator_offset, sigma of 30 samples | <= 10 mV | 7.09 | typ only | schematic | CI 6d5161d |
-| inl_calibrated, INL after calibration, worst of 8 samples | <= 0.1 tau | 0.0127 | typ only | model | CI 6d5161d |
-| inl_calibrated_stretch | <= 0.05 tau | 0.0127 | typ only | model | CI 6d5161d |
-| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | model and extracted line | CI 6d5161d |
-| logic_bench, failed checks | 0 | 0 | RTL | RTL and model | CI 6d5161d |
-| logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | CI 6d5161d |
-| flow_setup, worst setup slack, 5% derate | >= 0 ns | | 0.20 (slow Liberty) | routed block | CI 6d5161d |
-| flow_hold, worst hold slack, 5% derate | >= 0 ns | | 0.075 (fast Liberty) | routed block | CI 6d5161d |
-| flow_drc, flow_antenna | 0, 0 | 0, 0 | | routed block | CI 6d5161d |
-| calibrated_error, calibrated against true skew over +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.040 | typ only | model | CI 6d5161d |
-| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line | CI 8e57f85 |
-| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 227 | 280 (fast_cold, +300 ps) | extracted line | CI 8e57f85 |
-| flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | CI 6d5161d |
-| ring_counts_accuracy, counts of allot_ctrl off the waveform | 0 rings | 0 (worst 0.98 periods) | typ only | extracted line and RTL | CI 6d5161d |
-| code_counts_accuracy, n_k and n0_k off the waveform | 0 | 0 | typ only | extracted line and RTL | CI 6d5161d |
-| integrator_peak_accuracy | <= 320 mV | 170 | typ only | extracted line | CI 6d5161d |
-| comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | schematic | CI 6d5161d |
-| extra_edges, delayed CLKA | 0 | 0 | 0 | extracted line | CI 8e57f85 |
-| summing_cm, summing nodes against VCM | <= 30 mV | 11.5 | 21.7 (slow_cold, -300 ps) | extracted line | CI 8e57f85 |
-| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | extracted line | CI 6d5161d |
-| pfd_recovery | <= 1 cycle | 0 | 0 | schematic | CI 6d5161d |
-| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | schematic | CI 6d5161d |
-| pfd_early_clkb | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | schematic | CI 6d5161d |
-| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | schematic | CI 6d5161d |
-| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | schematic | CI 6d5161d |
-| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic | CI 6d5161d |
-| delay_line DRC and LVS | 0 errors, match | 0, match | | layout | CI 6d5161d |
+| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.06 | -1.46 (slow_cold) | extracted line | CI c5c7c00 |
+| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (fast_cold) | extracted line | CI c5c7c00 |
+| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.05 | 1.45 (slow_cold) | extracted line | CI c5c7c00 |
+| error_200ps, calibrated error at +200 ps with the zero step | <= 20 ps | 6.35 | typ only | extracted line | CI c5c7c00 |
+| power, every supply and reference | <= 1.5 mW | 0.946 | typ only | extracted line | CI c5c7c00 |
+| tau_ring_match | <= 3 % | 0.43 | 0.47 (fast_cold) | extracted line | CI c5c7c00 |
+| tau_min | >= 95 ps | 144.2 | 108.1 (fast_cold) | extracted line | CI c5c7c00 |
+| ring_max_freq | <= 1000 MHz | 451 | 686 (fast_cold) | extracted line | CI c5c7c00 |
+| opamp_pm_slow | >= 55 deg |  | 61.6 (slow_cold) | schematic | CI c5c7c00 |
+| opamp_stable | >= 45 deg | 58.7 | 54.7 (fast_cold) | schematic | CI c5c7c00 |
+| cmfb_stable | >= 45 deg | 57.0 | 50.5 (fast_cold) | schematic | CI c5c7c00 |
+| comparator_offset, sigma of 30 samples | <= 10 mV | 7.09 | typ only | schematic | CI c5c7c00 |
+| inl_calibrated, INL after calibration, worst of 8 samples | <= 0.1 tau | 0.0113 | typ only | model | CI c5c7c00 |
+| inl_calibrated_stretch | <= 0.05 tau | 0.0113 | typ only | model | CI c5c7c00 |
+| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | model and extracted line | CI c5c7c00 |
+| logic_bench, failed checks | 0 | 0 | RTL | RTL and model | CI c5c7c00 |
+| logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | CI c5c7c00 |
+| flow_setup, worst setup slack, 5% derate | >= 0 ns |  | 0.17 (slow Liberty) | routed block | CI c5c7c00 |
+| flow_hold, worst hold slack, 5% derate | >= 0 ns |  | 0.065 (fast Liberty) | routed block | CI c5c7c00 |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 |  | routed block | CI c5c7c00 |
+| flow_min_pulse, flow_slew, flow_cap, violators at slow and fast | 0, 0, 0 | 0, 0, 0 |  | routed block | CI c5c7c00 |
+| calibrated_error, calibrated against true skew over +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.039 | typ only | model | CI c5c7c00 |
+| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line | CI c5c7c00 |
+| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 229 | 277 (fast_cold, +300 ps) | extracted line | CI c5c7c00 |
+| flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | CI c5c7c00 |
+| integrator_peak_accuracy | <= 320 mV | 169 | typ only | extracted line | CI c5c7c00 |
+| ring_counts, counts of allot_ctrl off the RING_OUT edges | 0 rings | 0 | typ only | extracted line and RTL | CI c5c7c00 |
+| code_counts, n_k and n0_k off the sampled THERM | 0 | 0 | typ only | extracted line and RTL | CI c5c7c00 |
+| ring_pull, change of tau_k with the clocks running | <= 0.5 % | 0.017 | 0.034 (slow_cold) | extracted line | CI c5c7c00 |
+| opamp_saturation, least V_DS - V_DSsat | >= 50 mV | 97.8 | 65.1 (slow_hot) | schematic | CI c5c7c00 |
+| comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV |  | 6.07 (slow_cold) | schematic | CI c5c7c00 |
+| extra_edges, delayed CLKA | 0 | 0 | 0 | extracted line | CI c5c7c00 |
+| summing_cm, summing nodes against VCM | <= 30 mV | 11.9 | 21.8 (slow_cold, +300 ps) | extracted line | CI c5c7c00 |
+| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | extracted line | CI c5c7c00 |
+| pfd_recovery | <= 1 cycle | 0 | 0 | schematic | CI c5c7c00 |
+| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.2 (slow_cold) | schematic | CI c5c7c00 |
+| pfd_early_clkb | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | schematic | CI c5c7c00 |
+| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | schematic | CI c5c7c00 |
+| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | schematic | CI c5c7c00 |
+| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic | CI c5c7c00 |
+| delay_line DRC and LVS | 0 errors, match | 0, match |  | layout | CI c5c7c00 |
 
-In the accuracy run of CI 6d5161d (extracted line and RTL) allot_ctrl drives CAL, ZERO, CAL_SEL and RING_EN
-through d_cosim, with a gate of 2 cycles set through the register port.
-Every ring count lies within one prescaler step of the RING_OUT periods
-inside its gate (worst 0.98 periods), and every n_k and n0_k equals the
-count of the sampled THERM in its window. The run reads 200.5 ps with the
-zero step and 206.0 ps without it, its zero step reading +5.5 ps, and its
-ring-measured cell delays are 144.7 to 146.2 ps. The model reads a mean code
-of 4.885 against 4.906 on transistors.
+The accuracy bench of CI c5c7c00 (extracted line) runs the eight rings, the
+zero step and the conversion at +200 ps as separate transients, each from
+the release of CAL, with the controls as the sequencer sets them. It reads
+206.3 ps with the zero step and 208.8 ps without it, its zero step reading
++2.5 ps, and its ring-measured cell delays are 145.3 to 147.1 ps. The model
+reads a mean code of 4.896 against 4.917 on transistors. In the sequence
+bench (extracted line and RTL) allot_ctrl drives CAL, ZERO, CAL_SEL and
+RING_EN through d_cosim in two-ring mode, with a gate of 2 cycles, 4
+ignored cycles and windows of 4. Every ring count equals the RING_OUT edges
+between the gate edges resampled in the ring domain (M_0 = 8, M_7 = 4), and
+every n_k and n0_k equals the count of the sampled THERM in its window.
+
+The model and the transistors were compared at the 19 skews of the
+transistor sweep, each corner from its own block simulations (verification
+runs, section 8). At 15 points the mean codes agree within 0.031 code, and
+fast_cold +300 ps differs by 0.052 code. The points that differ by more
+than 0.07 code are listed below. All three lie near +1.4 tau, and at each
+the transistors read above the model. The largest, 0.083 code, is 1.2% of
+the 7-code full scale, within the 2% of the specification. At typ +200 ps a
+transistor rerun at reltol 1e-4 and trtol 1 reads 4.885, within 0.010 code
+of the model, so that difference is time-step error. The other two points
+have not been rerun at the tighter tolerance.
+
+| Corner | Skew (ps) | Skew (tau) | Transistors | Model | Difference (code) | Transistors at reltol 1e-4 |
+|---|---|---|---|---|---|---|
+| typ | +200 | +1.37 | 4.958 | 4.875 | +0.083 | 4.885 (+0.010) |
+| slow_cold | +300 | +1.40 | 4.969 | 4.896 | +0.073 | not run |
+| fast_cold | +150 | +1.37 | 4.948 | 4.875 | +0.073 | not run |
+
+These transistor points come from the accuracy bench before it was split,
+and the model points from the model before it counted the rings through
+allot_ctrl. On the split bench and the present model, the five points run
+again (verification runs, section 5.1) agree within 0.052 code, at
+slow_cold +300 ps.
 
 The noise of ALLOT is an estimate from `.noise` at held operating points,
 because ngspice has no periodic noise analysis and its devices make no
@@ -233,12 +258,16 @@ the model at the same points stays within 0.029 tau. Part of the
 transistor error is the time step of the CI settings: at typ and +200 ps a
 rerun at reltol 1e-4 and trtol 1 moves the reading by 15.7 ps (the
 verification runs, sections 6 and 8). On four mismatch samples at +200 ps
-the error with the zero step is at most 11.3 ps.
+the error with the zero step is at most 11.3 ps. Those runs predate this
+release. On its circuits and split accuracy bench, three points at typ and
+two at slow_cold were run again, and every one reads within 0.055 tau
+(verification runs, section 5.1).
 
-The CI run does not meet its time budget: the whole of `make test` takes
-about 500 CPU-minutes against 180, because each of the thirteen loop runs
-needs about 21 CPU-minutes at the time step that the line delays need,
-and the accuracy run about 100 at trtol = 1 (design notes, section 8).
+The CI run does not meet its CPU budget: the whole of `make test` took 378
+CPU-minutes in CI c5c7c00 against the 180 of a 2-core machine, because the
+thirteen loop runs need the time step that the line delays need (design
+notes, section 8). On 8 cores it took 54 minutes of wall time, within the
+user time divided by 6.
 
 ## 6. Curves
 
@@ -259,9 +288,9 @@ V_LSB, just past the 4 V_LSB that the transistor rows hold inside +-300 ps.
 ![INL before and after calibration](inl_samples.png)
 
 The integrating loop gain and the common-mode loop gain at the slow corners
-come from integrator_ac (sim 6f20258 at slow_cold and slow_hot). The phase
-margin is read at the last 0 dB crossing, 69.9 degrees at slow_cold and
-67.5 degrees at slow_hot.
+come from integrator_ac (CI c5c7c00 at slow_cold and slow_hot). The phase
+margin is read at the last 0 dB crossing, 61.6 degrees at slow_cold and
+62.8 degrees at slow_hot.
 
 ![Loop gain at the slow corners](loop_gain_slow.png)
 

@@ -461,6 +461,46 @@ about a third of a core. In the run of 4df66ff, with those runs held for its
 first hour, the loop runs ended about 40 minutes in. The loop's time-out is
 now 120 minutes. That change has not been through a clean-clone run.
 
+**The split accuracy bench.** The accuracy bench now runs the eight
+rings (80 ns of ring each), the zero step and the conversion (16 + 96
+cycles each, from the release of CAL) as separate transients side by side,
+with PWL controls and no XSPICE device, at trtol 1 and reltol 1e-3.
+allot_ctrl runs in the loop only in the short sequence bench. At +200 ps
+the split bench reads a mean code of 4.917 against 4.885 to 4.906 for the
+single transient with d_cosim (the two releases before), within the 0.05
+code that a change of bench may move it. The clean-clone run of c5c7c00
+took 378 CPU-minutes of user time and 54 minutes of wall time on 8 cores
+(`/usr/bin/time -v`), so the wall time is below the user time divided by 6
+(63 minutes). The table gives each bench's runs, read from the run
+folders of that run. A span runs from the run's deck to its last output.
+The runs shared the cores, so a span is wall time. For the transients of
+the command benches the CPU time of each ngspice process comes from the
+file that `allot.spice.run` writes beside its log.
+
+| Configuration | Bench | Runs | Span of a run (min) | Spans added (min) | CPU of the transients (min) |
+|---|---|---|---|---|---|
+| allot      | loop              | 13 | 19.9 to 31.3 | 310.9 | |
+| allot      | accuracy          |  1 | 43.3         |  43.3 | 55.5 (10 transients) |
+| allot      | ring_pull         |  2 | 14.1 to 16.6 |  30.6 | 99.7 (32 transients) |
+| allot      | sequence          |  1 | 21.4         |  21.4 | 8.6 |
+| allot      | model_inl         |  8 | 3.6 to 6.5   |  37.6 | |
+| allot      | flow              |  1 | 20.2         |  20.2 | |
+| allot      | pfd               |  4 | 4.2 to 4.4   |  17.2 | |
+| allot      | integrator_ac     |  4 | 3.0 to 4.0   |  13.6 | |
+| allot      | comparator_offset | 60 | 0.1 to 0.4   |  13.3 | |
+| allot      | ring_line         |  4 | 2.9 to 3.0   |  11.8 | |
+| allot      | noise             |  4 | 1.8 to 2.1   |   8.1 | |
+| delay_line | ring_line         |  4 | 5.5 to 6.9   |  24.4 | |
+
+The longest single run is accuracy at 43.3 minutes, 1.38 times the longest
+loop run (31.3 minutes). The ring_pull transients are a quarter of the
+user time, because each corner needs sixteen runs at reltol 1e-4 (10.2).
+Sign-off queues its runs in the order of the rows, so with thirteen workers
+the short benches, ring_pull and the loop run at -900 ps waited for the
+first loop runs to end, and about the last 8 minutes ran on two or three
+cores.
+The CPU budget of a 2-core machine stays open in `signoff/pending`.
+
 ## 9. Control logic, model and block simulations
 
 9.1 **Ring count closes after the gate.** The gate reaches the ring domain
@@ -594,4 +634,8 @@ PMOS of 1/0.6 um need 0.47 V, and a 12/1.5 um input pair lowers the tail to
 (50.6 to 60.4 before). Wider CMFB units or doubled sense resistors each
 took cmfb_pm_deg to 41 to 47 degrees at fast_cold and were not kept, and a
 seventh sink unit took the op-amp to 401 uW at fast_cold. The loop's
-unity-gain frequency is 17 to 23% lower than before.
+unity-gain frequency is 17 to 23% lower than before. From the supply ramp
+the outputs and summing nodes start near 0.85 V in common mode and settle
+to VCM about 60 ns in, after CAL has fallen in the short loop and accuracy
+decks, and before the first counted cycle (loop records of CI c5c7c00 at
+slow_cold). In the product calibration holds CAL for about 85 us.
