@@ -49,7 +49,7 @@ signoff-%: gds $(SETUP)
 skew: gds $(SETUP)
 	@mkdir -p build
 	signoff sim signoff/allot.toml accuracy --corner typ --out build/skew > build/skew.log; status=$$?; \
-	    cat build/skew.log; grep -E '^ *skew_ps' build/skew.log; exit $$status
+	    cat build/skew.log; grep -oE '\bskew_ps=[-0-9.e+]+' build/skew.log; exit $$status
 
 # calibrated error across +-0.9 of full scale, outside CI; make -j3 sweep
 # runs the three corners side by side, each in its own folder
