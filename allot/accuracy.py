@@ -73,12 +73,12 @@ def main():
     folder, header, netlist = spice.environment()
     skew = true_skew()
 
-    # the block simulations need no transistor figure, so they run beside
-    # the transients
+    # The windows, the longest transients, start first. The block
+    # simulations need no transistor figure, so they run beside them.
     with ThreadPoolExecutor(len(RINGS) + 3) as pool:
+        windows = window_runs(pool, folder, header, netlist, skew)
         params = pool.submit(blocksim.write_params, folder, header, netlist)
         rings = ring_periods(pool, folder, header, netlist)
-        windows = window_runs(pool, folder, header, netlist, skew)
         periods = [ring.result() for ring in rings]
         zero_record, record = (window.result() for window in windows)
         params_path = params.result()

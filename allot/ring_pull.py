@@ -23,10 +23,15 @@ from allot import accuracy, converter, spice
 
 WINDOW = 40e-9
 
+# Eight at a time, so that the sixteen transients of a corner do not crowd
+# out the accuracy transients, the longest runs of sign-off, that share the
+# cores with them.
+WORKERS = 8
+
 
 def main():
     folder, header, netlist = spice.environment()
-    with ThreadPoolExecutor(2 * len(accuracy.RINGS)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         running = accuracy.ring_periods(pool, folder, header, netlist, clocks=1, prefix="running", fine=1,
                                        window=WINDOW)
         held = accuracy.ring_periods(pool, folder, header, netlist, clocks=0, prefix="held", fine=1,
