@@ -501,6 +501,18 @@ first loop runs to end, and about the last 8 minutes ran on two or three
 cores.
 The CPU budget of a 2-core machine stays open in `signoff/pending`.
 
+A second clean-clone run, of 40c9d80 (only `make skew` changed), ended
+`SIGNOFF PASS` on both configurations, and the rows compared with the first
+run (the sign rows, error_200ps, model_agreement, opamp_saturation and
+ring_pull) gave the same figures to the printed digit. It took 351
+CPU-minutes and 50.9 minutes of wall time, but its accuracy run took 39.5 minutes against 26.1 for the longest
+loop run, 1.51 times. Its two window transients took 15.0 and 13.9
+CPU-minutes and ended 36 and 39 minutes in, while each loop run took 19.4
+to 26.1 minutes. Late in the run the windows shared the cores with the 32
+transients of ring_pull, the sequence run, model_inl and the flow.
+ring_pull now runs eight transients at a time, and accuracy starts its
+windows before its rings and block simulations.
+
 ## 9. Control logic, model and block simulations
 
 9.1 **Ring count closes after the gate.** The gate reaches the ring domain
