@@ -511,7 +511,10 @@ CPU-minutes and ended 36 and 39 minutes in, while each loop run took 19.4
 to 26.1 minutes. Late in the run the windows shared the cores with the 32
 transients of ring_pull, the sequence run, model_inl and the flow.
 ring_pull now runs eight transients at a time, and accuracy starts its
-windows before its rings and block simulations.
+windows before its rings and block simulations. In the clean-clone run of
+that change (8aa1330), read from its run folders before it had ended,
+accuracy took 34.7 minutes against 27.1 for the longest loop run, 1.28
+times. The user and wall times of that run were not read.
 
 ## 9. Control logic, model and block simulations
 
