@@ -512,9 +512,10 @@ to 26.1 minutes. Late in the run the windows shared the cores with the 32
 transients of ring_pull, the sequence run, model_inl and the flow.
 ring_pull now runs eight transients at a time, and accuracy starts its
 windows before its rings and block simulations. In the clean-clone run of
-that change (8aa1330), read from its run folders before it had ended,
+that change (8aa1330), which ended `SIGNOFF PASS` on both configurations,
 accuracy took 34.7 minutes against 27.1 for the longest loop run, 1.28
-times. The user and wall times of that run were not read.
+times, and the run took 353 CPU-minutes and 49.6 minutes of wall time,
+within the user time divided by 6 (58.8 minutes).
 
 ## 9. Control logic, model and block simulations
 
