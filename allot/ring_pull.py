@@ -8,7 +8,7 @@
 Each of the eight calibration rings runs twice in allot_core at the corner of
 sign-off (benches/accuracy/ring.sp): with CLKA and CLKB running, as the
 product calibrates, and with both held low.  Every run is one ngspice thread
-in its own folder, all side by side, at reltol 1e-4, because at 1e-3 the
+in its own folder, eight at a time, at reltol 1e-4, because at 1e-3 the
 period of one ring at slow_cold moved by up to 2 ps with the time steps
 alone.  At that tolerance every ring at slow_cold moved by the same 0.2 to
 0.3 ps, so a window of four CLKA cycles is enough.  pull_pct is the largest
