@@ -133,6 +133,8 @@ extra: gds $(SETUP)
 	    done; \
 	done
 	$(call EXTRA_RUN,mismatch.charge_pump,sweeps/mismatch.toml charge_pump --corner typ)
+	$(call EXTRA_RUN,mismatch.pump_charge,sweeps/pump_mismatch.toml pump_charge --corner typ)
+	$(call EXTRA_RUN,mismatch.pump_charge_schematic,sweeps/pump_mismatch.toml pump_charge --corner typ --schematic)
 	$(call EXTRA_RUN,mismatch.opamp_offset,sweeps/mismatch.toml opamp_offset --corner typ)
 	$(call EXTRA_RUN,mismatch.ring_line,sweeps/mismatch.toml ring_line --corner typ)
 	$(call EXTRA_RUN,mismatch.accuracy,sweeps/accuracy.toml accuracy --corner typ)
@@ -143,18 +145,19 @@ extra: gds $(SETUP)
 bench: gds $(SETUP)
 	signoff sim signoff/allot.toml $(BENCH) --corner $(CORNER)
 
-# drawn delay line and its picture
+# drawn blocks and their pictures
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+DRAWN   := delay_line comparator charge_pump
 
-gds: build/gds/delay_line.gds
+gds: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/delay_line.gds: layout/delay_line.py
-	$(KLAYOUT) -r layout/delay_line.py
+build/gds/%.gds: layout/%.py
+	$(KLAYOUT) -r $<
 
-plot: doc/delay_line_layout.png
+plot: $(DRAWN:%=doc/%_layout.png)
 
-doc/delay_line_layout.png: build/gds/delay_line.gds layout/plot_layout.py
-	$(KLAYOUT) -r layout/plot_layout.py
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(KLAYOUT) -rd cell=$* -r layout/plot_layout.py
 
 clean:
 	rm -rf build

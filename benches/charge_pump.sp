@@ -3,7 +3,6 @@ ALLOT charge pump currents
 * charge_pump.sp  pump currents, UP/DN mismatch, CM error
 *----------------------------------------------------------------------
 .include ../circuits/bias.sp
-.include ../circuits/charge_pump.sp
 
 .param vcm = 0.6
 .param ibias = {10u*ibias_scale}

@@ -3,7 +3,6 @@ ALLOT integrator loop stability
 * integrator_ac.sp  integrator loop gains, leak, power and headroom
 *----------------------------------------------------------------------
 .include ../circuits/bias.sp
-.include ../circuits/charge_pump.sp
 .include ../circuits/integrator.sp
 .include ../circuits/flash.sp
 

@@ -3,7 +3,6 @@ ALLOT op-amp input offset and summing-node offset current
 * opamp_offset.sp  op-amp offset in unity feedback
 *----------------------------------------------------------------------
 .include ../circuits/bias.sp
-.include ../circuits/charge_pump.sp
 .include ../circuits/integrator.sp
 .include ../circuits/flash.sp
 

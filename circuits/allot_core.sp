@@ -8,7 +8,6 @@
 .include dtc_select.sp
 .include pfd.sp
 .include pfd_clear.sp
-.include charge_pump.sp
 .include integrator.sp
 .include bias.sp
 .include flash.sp

@@ -346,11 +346,15 @@ The table gives the state of each finding.
        layout fault: a sigma removes a common shift, and a
        capacitance-only extraction does not move the pump's settled current.
      - serious
-     - Open with the layout of both blocks: the comparator's offset without
-       mismatch within 1 mV on the extracted cell, and the pump's row on
-       the charge of one short pulse.
-     - Planned: configurations of the comparator and the charge pump, and
-       a planted layout fault.
+     - Closed. Both blocks are drawn. The comparator's offset without
+       mismatch is held within 1 mV on the extracted cell at every corner
+       (``comparator_systematic``), and the pump's row is the UP against DN
+       charge of single 130 to 400 ps pulses into the integrator
+       (``pulse_charge_match``).
+     - ``signoff/comparator.toml``, ``signoff/charge_pump.toml`` and
+       ``signoff/allot.toml``. The planted fault
+       ``comparator_gap_lines_in_order`` fails ``comparator_systematic``
+       (-15.8 to -24.9 mV).
    * - W5
      - One transient of rings, zero step and conversion with allot_ctrl
        through d_cosim set the wall time of CI (about 100 of 103 minutes

@@ -1,15 +1,16 @@
 #----------------------------------------------------------------------
-# plot_layout.py  PNG of the drawn delay line
+# plot_layout.py  PNG of a drawn block
 #----------------------------------------------------------------------
 import os
 
 import pya
 
-LAYOUT = "build/gds/delay_line.gds"
-IMAGE  = "doc/delay_line_layout.png"
+# the block comes from the command line: klayout -rd cell=NAME
+CELL   = globals().get("cell", "delay_line")
+LAYOUT = f"build/gds/{CELL}.gds"
+IMAGE  = f"doc/{CELL}_layout.png"
 COLORS = "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 WIDTH  = 1600
-HEIGHT = 220
 
 # drawn layers only, so that markers and text layers do not cover the devices
 SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (14, 0), (19, 0), (29, 0), (30, 0), (31, 0),
@@ -26,5 +27,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(IMAGE, WIDTH, HEIGHT)
+
+# picture height from the drawn aspect, so a long line stays one strip
+box = view.active_cellview().cell.dbbox()
+height = max(220, min(1200, round(WIDTH * box.height() / box.width())))
+view.save_image(IMAGE, WIDTH, height)
 print(f"{IMAGE}: {os.path.getsize(IMAGE) // 1024} kB")

@@ -655,3 +655,70 @@ the outputs and summing nodes start near 0.85 V in common mode and settle
 to VCM about 60 ns in, after CAL has fallen in the short loop and accuracy
 decks, and before the first counted cycle (loop records of CI c5c7c00 at
 slow_cold). In the product calibration holds CAL for about 85 us.
+
+## 11. Drawn comparator and charge pump
+
+The comparator and the charge pump are drawn by one KLayout script each
+(layout/comparator.py, layout/charge_pump.py), extracted for capacitance,
+and simulated extracted in every allot.toml bench, beside the delay line.
+The figures of this section come from scratch runs of the layouts at the
+corner named, without mismatch unless samples are given.
+
+11.1 **Comparator latch lines stacked in order.** The first drawing ran the
+latch's horizontal lines in order (CLK, OR, OL, Q, QB). OR then coupled
+1.29 fF to CLK against 0.26 fF for OL, and OL 1.33 fF to Q against 0.18 fF
+for OR. The strobe kicked the latch outputs to 1.279 and 1.321 V, and the
+extracted comparator read -15.8 to -24.9 mV of offset without mismatch over
+the four corners. A sigma over mismatch samples does not see such a shift.
+The lines are now stacked as a palindrome about CLK (Q, OR, CLK, OL, QB),
+which gives OL and OR 1.29 fF each to CLK and equal wiring within 0.02%.
+The old stacking is kept as the planted fault
+comparator_gap_lines_in_order, which fails comparator_systematic.
+
+11.2 **Comparator preamplifier drains against unequal neighbours.** In the
+first A B C D D C B A row every drain strip faced a source strip, and the
+outer PL drain faced a dummy. PR coupled 1.5 fF more to PT and PL 1.1 fF
+more to VSS, and the extracted offset without mismatch read +0.29 mV at typ
+and +0.48 mV at slow_hot. The drain and source strips now alternate, so
+that each drain faces the other output's drain, and the drain tracks cross
+at the axis. PL and PR are within 1.3%, and the offset without mismatch is
+-0.31 to -0.01 mV over the four corners. The 30-sample sigma at typ is 8.0
+mV extracted against 7.09 mV on the schematic. The extracted netlist
+numbers its devices apart from the schematic, so the two sets of samples
+are different draws, and a 30-sample sigma scatters by about 13%.
+
+11.3 **pSD notches between pump PMOS units.** The PCells' own pSD left gaps
+under 0.31 um between neighbouring PMOS units, 13 pSD.b errors. One pSD
+rectangle now covers each PMOS row.
+
+11.4 **Pump source tracks over the whole array.** The first pump drawing ran
+the four source and sink tracks over the whole common-centroid row on 0.3 um
+Metal2 at 0.6 um pitch. The source nodes carried 7 to 8.6 fF of wire, 4 fF
+of it between srcup and srcdn, and one 30-sample set at typ read a 130 ps
+pulse-charge sigma of 3.2% against 1.9% on the schematic. Each switch's
+threshold step moves its source node at every pulse, and that charge is lost
+to the pulse, so the sources' wiring enters the short-pulse mismatch (5 fF
+added on srcup alone moved the 130 ps figure by 1.3% without mismatch). The
+tracks now end at their last via, are 0.24 um wide and sit 1.2 um apart,
+which leaves 3.9 to 5.4 fF. Without mismatch the extracted pump matches
+within 0.25% at every corner. Under mismatch a single short pulse is still
+matched worse than the settled current (verification runs, section 9).
+
+11.5 **Drift read as pump charge.** In mismatch samples the op-amp offset
+across the common-mode resistors integrates between pulses, and a plain
+step across a pulse read part of that drift as pump charge. allot.pump_charge
+takes each level as a 3.5 ns mean on both sides of the pulse and removes the
+mean slope of the two sides over the distance between the window centres.
+
+11.6 **Summing-node common mode with the drawn pump.** With both blocks
+extracted, the loop at slow_cold and -300 ps reads a summing-node common
+mode of -26.9 mV against VCM, where the schematic blocks gave -20.8 mV (CI
+of 8aa1330), within the 30 mV of summing_cm. The offset is static from cycle
+to cycle. With the comparator drawn and the pump as its schematic the run
+reads -22.1 mV, and with the pump drawn and the comparator as its schematic
+-26.2 mV, so about 5 mV comes from the pump's wiring. Every pump edge leaves
+a common-mode charge set by the P and N source nodes, whose wiring differs
+by 1.1 to 1.3 fF (srcup 5.41 fF against snkup 4.31 fF), and that charge
+flows out through the 192 um common-mode resistors. Nothing in the loop
+moves with it: codes, integrator swing and flash margin are those of the
+schematic run (loop scratch runs at slow_cold, -300 ps).
