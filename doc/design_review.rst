@@ -414,3 +414,10 @@ The table gives the state of each finding.
      - The reference path is simulated in both states of ZERO, and the
        model uses the zero-state delays in the zero step.
      - The model's reference block simulation.
+   * - W12
+     - Comparator figures of the schematic, no rule for calibrating again,
+       a tau_k bound of M_k alone.
+     - minor
+     - Tables of the drawn blocks; restart after a supply or temperature
+       change; bound of M_k and M_0.
+     - The CI run named in the tables.

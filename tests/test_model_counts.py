@@ -85,7 +85,8 @@ def test_count_error_stays_within_one_prescaler_step(image):
     for k, ring in enumerate(counts.rings):
         assert abs(ring - T_GATE / params[f"p{k}"]) <= 4
 
-    # one step of four counts is P_k^2 / (2 T_gate) * 4 of tau_k, about 1.2 ps
+    # four counts of M_k are 4 P_k^2 / (2 T_gate) of tau_k, about 1.2 ps, and
+    # four of M_0 are 4 P_0^2 / (2 T_gate), about 1.0 ps more
     delays = calibration.cell_delays(counts.rings, T_GATE)
     steps = [params[f"u{k}"] for k in range(1, 8)]
     bound = [4 * (params[f"p{k}"] ** 2 + params["p0"] ** 2) / (2 * T_GATE) for k in range(1, 8)]

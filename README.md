@@ -10,10 +10,11 @@ digital-to-time converter, a zero step measures every static offset of the
 loop, and the host converts the code stream with both.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices,
-and the delay line is drawn with the kit's PCells. The whole converter runs
-on transistors at every corner, with the extracted line in both the
-converting and the reference path, and in the accuracy run the control
-logic drives it through ngspice's d_cosim with Icarus. The control logic
+and the delay line, the comparator and the charge pump are drawn with the
+kit's PCells. The whole converter runs on transistors at every corner, with
+the extracted line in both the converting and the reference path and the
+extracted comparator and pump, and in the sequence run the control logic
+drives it through ngspice's d_cosim with Icarus. The control logic
 (allot_ctrl) is synthesisable SystemVerilog routed with the kit's stock
 OpenROAD flow, and the real-number model (allot_model) takes its
 parameters from block simulations at the same corner and mismatch sample.
@@ -40,7 +41,9 @@ into the next code.
 
 Calibration runs the eight rings (no cell, then each cell alone) with CAL
 high, then a zero step with ZERO high, in which both lines carry CLKA, and
-then converts. The calibrated skew is
+then converts. The cell delays follow supply and temperature, so
+calibration must be restarted (CTRL bit 0) whenever either has changed
+since the last calibration. The calibrated skew is
 
     skew = sum_k (n_k / N - n0_k / N_0) tau_k
 
@@ -151,16 +154,16 @@ On a fresh machine of the project's image, two commands do the whole job:
     make test     # the unit tests and every sign-off configuration
 
 Each target that simulates first installs the Python packages of
-`requirements.txt` (numpy, pytest, matplotlib) and draws the delay line, so
-nothing has to be built by hand. ngspice (with its Icarus co-simulation
+`requirements.txt` (numpy, pytest, matplotlib) and draws the delay line,
+the comparator and the charge pump, so nothing has to be built by hand. ngspice (with its Icarus co-simulation
 library), Icarus Verilog, Yosys, OpenROAD with its flow scripts under
 `FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `PDK_ROOT` and
 `signoff` come with the machine image, and `.ci/run` installs make, patch
 and rsync where they are missing.
 
 The sign-off command `signoff` is a required tool. It runs every bench of
-`signoff/allot.toml` and `signoff/delay_line.toml` at the corners of the
-locked limits and judges each figure. Only a last line of `SIGNOFF PASS` is
+the four configurations of `signoff/` (allot, delay_line, comparator and
+charge_pump) at the corners of the locked limits and judges each figure. Only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, where each open row is listed with its reason.
 
@@ -170,8 +173,8 @@ The targets of the Makefile are listed below.
 |---|---|
 | `make test` | the Python unit tests and `signoff run` on every configuration in `signoff/`, side by side, each printed whole when it ends (the test command of CI) |
 | `make skew` | the split accuracy bench at typ (eight rings, zero step and conversion at +200 ps side by side), printing its figures and last the calibrated skew (`skew_ps`) |
-| `make gds` | draws build/gds/delay_line.gds with KLayout |
-| `make plot` | doc/delay_line_layout.png from the built GDS |
+| `make gds` | draws build/gds/delay_line.gds, comparator.gds and charge_pump.gds with KLayout |
+| `make plot` | doc/delay_line_layout.png, comparator_layout.png and charge_pump_layout.png from the built GDS |
 | `make setup` | installs the Python packages of `requirements.txt` |
 | `make bench BENCH=ring_line CORNER=slow_cold` | one bench at one corner |
 | `make -j3 sweep` | the calibrated error at 19 skews over three corners, outside CI |
@@ -196,7 +199,7 @@ The repository is laid out as follows.
 | `rtl/` | allot_ctrl: sequencer, ring counter, code counts and register port |
 | `model/` | allot_model, the real-number model of allot_core, and its calibration harness |
 | `flow/` | the OpenROAD flow configuration, constraints and report script of allot_ctrl |
-| `layout/` | the KLayout script that draws the delay line, and its plot |
+| `layout/` | the KLayout scripts that draw the delay line, the comparator and the charge pump, and the plot script |
 | `benches/` | ngspice testbenches, one a figure group; `accuracy/` the ring and window transients of the accuracy and ring_pull benches, `sequence/` allot_ctrl with its host in the loop through d_cosim, `model/` the block simulations of the model, `logic/` the logic testbench and reset test |
 | `allot/` | host analysis: ring calibration, zero step, calibrated skew, bench figures, command benches, model figures, noise estimate, plots |
 | `tests/` | unit tests of the host analysis, test inputs in `tests/cases/`, planted faults in `tests/faults/` |

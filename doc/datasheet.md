@@ -40,9 +40,10 @@ N cycles, with cell k inserted in n_k of them, the calibrated skew is
     skew = sum_k (n_k / N - n0_k / N_0) tau_k
 
 The analog core (allot_core) is hand-written SPICE on the kit's
-low-voltage devices, MIM capacitors and rppd resistors. The delay line is
-drawn with the kit's PCells and every bench simulates its extracted
-netlist. The control logic (allot_ctrl) is synthesisable SystemVerilog,
+low-voltage devices, MIM capacitors and rppd resistors. The delay line, the
+comparator and the charge pump are drawn with the kit's PCells, and every
+bench that holds one of them simulates its extracted netlist. The control
+logic (allot_ctrl) is synthesisable SystemVerilog,
 placed and routed with the kit's stock OpenROAD flow, and the real-number
 model (allot_model) repeats the loop equation cycle by cycle for the
 records too long for transistors.
@@ -94,7 +95,9 @@ scale saturate the code at 0 or 7.
 ## 4. Calibration sequence and register map
 
 Calibration starts two CLKA cycles after reset and again whenever bit 0 of
-CTRL is written. CAL rises, and for k = 0 to 7 the sequencer selects cell k
+CTRL is written. The cell delays follow supply and temperature, so
+calibration must be restarted (CTRL bit 0) whenever either has changed
+since the last calibration. CAL rises, and for k = 0 to 7 the sequencer selects cell k
 alone (none for k = 0), enables the ring one cycle later, lets it start for
 one cycle, opens the gate for GATE cycles, keeps the ring running for eight
 more cycles while the gate closes in the ring domain, and stops it. M_k is
@@ -121,9 +124,9 @@ sampled when ring 0 stops.
 The ring counter runs on RING_OUT through a two-flop ripple prescaler, the
 only flops at the ring rate. The gate crosses into the ring domain through a
 two-flop synchroniser, and the 13-bit counter runs at a quarter of the ring
-rate, so M_k is a multiple of 4 ring periods, held in 15 bits, and lies
-within 4 periods of the true count. With the reset gate that is about 1.2 ps
-of tau_k at typical. A ring at 1 GHz with the longest gate of 2047 cycles
+rate, so M_k is a multiple of 4 ring periods, held in 15 bits. M_k and M_0
+each lie within 4 periods of the true count, which with the reset gate keeps
+tau_k within about 2.2 ps at typical. A ring at 1 GHz with the longest gate of 2047 cycles
 reads 20,468 without overflow.
 
 The registers are listed below. Registers are 16 bits, and addresses and
