@@ -54,87 +54,98 @@ N = 96 conversion cycles and n0_k over N_0 = 96 zero-step cycles, each after
 ## 2. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-c5c7c00 (`make test`, which runs `signoff run` on signoff/allot.toml and
-signoff/delay_line.toml), read from its report and run folders. Both
-configurations ended `SIGNOFF PASS`. The delay line is drawn and extracted
-for capacitance in every bench of both configurations, and every other
-block is simulated as its schematic. The run covers the four corners of the
+1f94e20 (`make test`, which runs `signoff run` on the four configurations
+of `signoff/`), read from its report and run folders; the commits after it
+change only the documents and their plots. Every configuration ended
+`SIGNOFF PASS`. The delay line, the comparator and the charge pump are
+drawn, and each bench that holds one of them simulates it extracted for
+capacitance from its layout. Every other block (op-amp, PFD, select logic,
+buffers, ladder and bias) is simulated as its schematic, and the Netlist
+column names what each row ran on. The run covers the four corners of the
 locked limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
 slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -20 C). Margin is
-the distance of the worst corner to the limit, as a share of the limit.
+the distance of the worst corner to the limit, as a share of the limit. In
+the Netlist column, "drawn three" stands for the extracted line, comparator
+and pump. signoff's own table prints "met on the schematic" for every row
+whose bench holds a block that has no layout, such as the op-amp.
 
 The specification's rows come first.
 
-| Row | Limit | typ | Worst corner | Margin | Status |
-|---|---|---|---|---|---|
-| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.06 | -1.46 (slow_cold) | 192% | met |
-| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (fast_cold) | 96% | met |
-| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.05 | 1.45 (slow_cold) | 190% | met |
-| error_200ps, calibrated error at +200 ps, zero step | <= 20 ps | 6.35 | typ only | 68% | met |
-| power, every supply and reference | <= 1.5 mW | 0.946 | typ only | 37% | met |
-| tau_ring_match, extracted line | <= 3 % | 0.43 | 0.47 (fast_cold) | 84% | met |
-| tau_min, smallest step, extracted line | >= 95 ps | 144.2 | 108.1 (fast_cold) | 13.8% | met |
-| ring_max_freq, bare ring, extracted line | <= 1000 MHz | 451 | 686 (fast_cold) | 31% | met |
-| opamp_pm_slow, integrating loop | >= 55 deg | | 61.6 (slow_cold) | 12% | met |
-| opamp_stable | >= 45 deg | 58.7 | 54.7 (fast_cold) | 21% | met |
-| cmfb_stable | >= 45 deg | 57.0 | 50.5 (fast_cold) | 12% | met |
-| comparator_offset, comparator 7, sigma of 30 samples | <= 10 mV | 7.09 | typ only | 29% | met |
-| inl_calibrated, model, worst of 8 samples | <= 0.1 tau (stretch 0.05) | 0.0113 | typ only | 89% | met |
-| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | 70% | met |
-| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | | met |
-| flow_setup, flow_hold, 5% derate | >= 0 ns | | 0.17 (slow), 0.065 (fast) | | met |
-| flow_drc, flow_antenna | 0, 0 | 0, 0 | | | met |
+| Row | Limit | typ | Worst corner | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.06 | -1.44 (slow_cold) | 188% | drawn three | met |
+| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.010 | 0.021 (slow_cold) | 96% | drawn three | met |
+| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.04 | 1.46 (slow_cold) | 192% | drawn three | met |
+| error_200ps, calibrated error at +200 ps, zero step | <= 20 ps | 3.29 | typ only | 84% | drawn three | met |
+| power, every supply and reference | <= 1.5 mW | 0.947 | typ only | 37% | drawn three | met |
+| tau_ring_match, extracted line | <= 3 % | 0.43 | 0.47 (fast_cold) | 84% | extracted line | met |
+| tau_min, smallest step, extracted line | >= 95 ps | 144.2 | 108.1 (fast_cold) | 13.8% | extracted line | met |
+| ring_max_freq, bare ring, extracted line | <= 1000 MHz | 451 | 686 (fast_cold) | 31% | extracted line | met |
+| opamp_pm_slow, integrating loop | >= 55 deg | | 62.0 (slow_cold) | 13% | extracted comparator and pump | met |
+| opamp_stable | >= 45 deg | 59.4 | 55.3 (fast_cold) | 23% | extracted comparator and pump | met |
+| cmfb_stable | >= 45 deg | 57.4 | 51.0 (fast_cold) | 13% | extracted comparator and pump | met |
+| comparator_offset, comparator 7, sigma of 30 samples | <= 10 mV | 8.00 | typ only | 20% | extracted comparator | met |
+| inl_calibrated, model, worst of 8 samples | <= 0.1 tau (stretch 0.05) | 0.0152 | typ only | 85% | model of the drawn three | met |
+| model_agreement, mean code at +200 ps | <= 0.07 code | 0.010 | typ only | 85% | model and drawn three | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | RTL | | RTL | met |
+| flow_setup, flow_hold, 5% derate | >= 0 ns | | 0.17 (slow), 0.065 (fast) | | routed block | met |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 | | | routed block | met |
 
 The project's own rows hold the review findings.
 
-| Row | Limit | typ | Worst corner | Margin | Status |
-|---|---|---|---|---|---|
-| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | | met |
-| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 229 | 277 (fast_cold, +300 ps) | 14% | met |
-| flash_errors_accuracy, zero step and conversion | 0 cycles | 0 | typ only | | met |
-| integrator_peak_accuracy | <= 320 mV | 169 | typ only | 47% | met |
-| ring_counts, code_counts, counts of allot_ctrl against the sequence waveform | 0, 0 | 0, 0 | typ only | | met |
-| ring_pull, largest change of tau_k with the clocks running | <= 0.5 % | 0.017 | 0.034 (slow_cold) | 93% | met |
-| opamp_saturation, least V_DS - V_DSsat of the op-amp | >= 50 mV | 97.8 | 65.1 (slow_hot) | 30% | met |
-| calibrated_error, model, +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.039 | typ only | 61% | met |
-| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | 67% | met |
-| comparator_offset_slow, comparator 7 at slow_cold | sigma <= 10 mV | | 6.07 (slow_cold) | 39% | met |
-| extra_edges, on the delayed CLKA | 0 | 0 | 0 | | met |
-| summing_cm, summing nodes against VCM | <= 30 mV | 11.9 | 21.8 (slow_cold, +300 ps) | 27% | met |
-| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | | met |
-| pfd_recovery, start with DN set | <= 1 cycle | 0 | 0 | | met |
-| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.2 (slow_cold) | 8% at slow_cold | met, see design notes 6.6 |
-| pfd_early_clkb, UP with CLKB 0.9 ns early | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | 43% | met |
-| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | 3.6% | met, see design notes 6.6 |
-| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | 60% | met |
-| flow_min_pulse, flow_slew, flow_cap, violators at slow and fast | 0, 0, 0 | 0, 0, 0 | | | met |
-| delay_line, DRC and LVS | 0 errors, match | 0, match | | | met |
+| Row | Limit | typ | Worst corner | Margin | Netlist | Status |
+|---|---|---|---|---|---|---|
+| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | | drawn three | met |
+| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 225 | 270 (fast_cold, +300 ps) | 16% | drawn three | met |
+| flash_errors_accuracy, zero step and conversion | 0 cycles | 0 | typ only | | drawn three | met |
+| integrator_peak_accuracy | <= 320 mV | 167 | typ only | 48% | drawn three | met |
+| ring_counts, code_counts, counts of allot_ctrl against the sequence waveform | 0, 0 | 0, 0 | typ only | | drawn three and RTL | met |
+| ring_pull, largest change of tau_k with the clocks running | <= 0.5 % | 0.011 | 0.018 (slow_cold) | 96% | drawn three | met |
+| opamp_saturation, least V_DS - V_DSsat of the op-amp | >= 50 mV | 97.8 | 65.1 (slow_hot) | 30% | extracted comparator and pump | met |
+| calibrated_error, model, +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.047 | typ only | 53% | model of the drawn three | met |
+| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | 67% | schematic line cell, extracted comparator and pump | met |
+| comparator_offset_slow, comparator 7 at slow_cold | sigma <= 10 mV | | 7.41 (slow_cold) | 26% | extracted comparator | met |
+| comparator_systematic, offset without mismatch | -1 to 1 mV | -0.12 | -0.31 (fast_cold) | 69% | extracted comparator | met |
+| pulse_charge_match, UP against DN charge of one pulse | <= 2 % | 0.14 | 0.25 (slow_hot) | 88% | extracted pump | met |
+| extra_edges, on the delayed CLKA | 0 | 0 | 0 | | drawn three | met |
+| summing_cm, summing nodes against VCM | <= 30 mV | 15.6 | 26.9 (slow_cold, -300 ps) | 10% | drawn three | met, see design notes 11.6 |
+| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | | drawn three | met |
+| pfd_recovery, start with DN set | <= 1 cycle | 0 | 0 | | schematic | met |
+| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | 8% at slow_cold | schematic | met, see design notes 6.6 |
+| pfd_early_clkb, UP with CLKB 0.9 ns early | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | 43% | schematic | met |
+| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | 3.6% | schematic | met, see design notes 6.6 |
+| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | 60% | schematic | met |
+| flow_min_pulse, flow_slew, flow_cap, violators at slow and fast | 0, 0, 0 | 0, 0, 0 | | | routed block | met |
+| delay_line, comparator and charge_pump, DRC and LVS | 0 errors, match | 0, match | | | layout | met |
 
 The accuracy bench runs the eight calibration rings, the zero step and the
 conversion at +200 ps as separate transients side by side, with PWL
-controls on the sequencer's edges. In the run of c5c7c00 it reads 206.3 ps
-with the zero step and 208.8 ps without it, the zero step itself reading
-+2.5 ps, and its ring-measured cell delays are 145.3 to 147.1 ps. Its mean
-code is 4.917 against 4.896 in the model. allot_ctrl runs in the loop
+controls on the sequencer's edges. In the run of 1f94e20 it reads 203.3 ps
+with the zero step and 207.3 ps without it, the zero step itself reading
++4.0 ps, and its ring-measured cell delays are 145.3 to 147.1 ps. Its mean
+code is 4.906 against 4.896 in the model. allot_ctrl runs in the loop
 through d_cosim in the sequence bench, in two-ring mode with a gate of 2
 cycles and 4 ignored cycles, and every ring count and every n_k and n0_k
 equals what the waveform gives. The unit delay of the drawn line is 144 ps
 at typ, 108 ps at fast_cold and 200 to 215 ps at the slow corners
 (ring_line). During CAL both line inputs are held low, and the change of
-any tau_k between clocks running and clocks held is 0.017% at typ and
-0.034% at slow_cold (ring_pull, reltol 1e-4). The planted faults are
+any tau_k between clocks running and clocks held is 0.011% at typ and
+0.018% at slow_cold (ring_pull, reltol 1e-4). The planted faults are
 caught: the Miller capacitors cut to a tenth fail opamp_stable, a Metal1
 bar drawn across the output inverter's drain strap in layout/delay_line.py
-fails LVS, the PFD reset-delay rppd drawn 15 um long in place of 1.5 um
-fails pfd_reset_window, and conversion windows that latch before their last
-cycle fail the logic bench.
+fails LVS, the comparator's latch lines drawn in order in
+layout/comparator.py fail comparator_systematic (-24.9 mV at slow_hot), the
+PFD reset-delay rppd drawn 15 um long in place of 1.5 um fails
+pfd_reset_window, and conversion windows that latch before their last cycle
+fail the logic bench.
 
-The clean-clone run of c5c7c00 took 378 CPU-minutes of user time and 54
+The clean-clone run of 1f94e20 took 369 CPU-minutes of user time and 52
 minutes of wall time on 8 cores (`/usr/bin/time -v`). The wall time is
-below the user time divided by 6 (63 minutes), and the longest single run,
-accuracy at 43 minutes, is 1.38 times the longest loop run (31 minutes).
-The 180 CPU-minutes that a 2-core machine allows are not met, and
-`ci_cpu_budget` stands open in `signoff/pending` (design notes, section 8).
+below the user time divided by 6 (62 minutes), and the longest single run,
+accuracy at 35.6 minutes, is 1.27 times the longest loop run (28.1
+minutes). The 180 CPU-minutes that a 2-core machine allows are not met,
+and `ci_cpu_budget` stands open in `signoff/pending` (design notes,
+section 8).
 
 Outside CI, the calibrated accuracy run was made at nine skews at typ and
 five each at slow_cold and fast_cold across +-0.9 of full scale, and every

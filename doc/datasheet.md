@@ -155,68 +155,74 @@ The host reads M_k, n_k and n0_k and computes tau_k and the calibrated skew
 ## 5. Results
 
 Every row of the specification and every project row is listed below with
-its figure at typ and at the worst corner where it runs. Transistor rows
-simulate the delay line extracted for capacitance from the drawn layout and
-every other block as its schematic. Model rows run allot_model on
-parameters from block simulations of the same corner and mismatch sample.
-CI c5c7c00 is the clean-clone `.ci/run` of commit c5c7c00 (`make test`), read
-from its report and run folders. Both configurations ended `SIGNOFF PASS`.
+its figure at typ and at the worst corner where it runs. The delay line,
+the comparator and the charge pump are drawn, and each bench that holds one
+of them simulates it extracted for capacitance from its layout; every other
+block is simulated as its schematic, and the Netlist column names what each
+row ran on. Model rows run allot_model on parameters from block
+simulations of the same corner and mismatch sample, on the same netlists.
+CI 1f94e20 is the clean-clone `.ci/run` of commit 1f94e20 (`make test`),
+read from its report and run folders; the commits after it change only the
+documents and their plots. All four configurations ended `SIGNOFF PASS`.
 
 | Row | Limit | typ | Worst corner | Netlist | Run |
 |---|---|---|---|---|---|
-| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.06 | -1.46 (slow_cold) | extracted line | CI c5c7c00 |
-| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.000 | 0.021 (fast_cold) | extracted line | CI c5c7c00 |
-| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.05 | 1.45 (slow_cold) | extracted line | CI c5c7c00 |
-| error_200ps, calibrated error at +200 ps with the zero step | <= 20 ps | 6.35 | typ only | extracted line | CI c5c7c00 |
-| power, every supply and reference | <= 1.5 mW | 0.946 | typ only | extracted line | CI c5c7c00 |
-| tau_ring_match | <= 3 % | 0.43 | 0.47 (fast_cold) | extracted line | CI c5c7c00 |
-| tau_min | >= 95 ps | 144.2 | 108.1 (fast_cold) | extracted line | CI c5c7c00 |
-| ring_max_freq | <= 1000 MHz | 451 | 686 (fast_cold) | extracted line | CI c5c7c00 |
-| opamp_pm_slow | >= 55 deg |  | 61.6 (slow_cold) | schematic | CI c5c7c00 |
-| opamp_stable | >= 45 deg | 58.7 | 54.7 (fast_cold) | schematic | CI c5c7c00 |
-| cmfb_stable | >= 45 deg | 57.0 | 50.5 (fast_cold) | schematic | CI c5c7c00 |
-| comparator_offset, sigma of 30 samples | <= 10 mV | 7.09 | typ only | schematic | CI c5c7c00 |
-| inl_calibrated, INL after calibration, worst of 8 samples | <= 0.1 tau | 0.0113 | typ only | model | CI c5c7c00 |
-| inl_calibrated_stretch | <= 0.05 tau | 0.0113 | typ only | model | CI c5c7c00 |
-| model_agreement, mean code at +200 ps | <= 0.07 code | 0.021 | typ only | model and extracted line | CI c5c7c00 |
-| logic_bench, failed checks | 0 | 0 | RTL | RTL and model | CI c5c7c00 |
-| logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | CI c5c7c00 |
-| flow_setup, worst setup slack, 5% derate | >= 0 ns |  | 0.17 (slow Liberty) | routed block | CI c5c7c00 |
-| flow_hold, worst hold slack, 5% derate | >= 0 ns |  | 0.065 (fast Liberty) | routed block | CI c5c7c00 |
-| flow_drc, flow_antenna | 0, 0 | 0, 0 |  | routed block | CI c5c7c00 |
-| flow_min_pulse, flow_slew, flow_cap, violators at slow and fast | 0, 0, 0 | 0, 0, 0 |  | routed block | CI c5c7c00 |
-| calibrated_error, calibrated against true skew over +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.039 | typ only | model | CI c5c7c00 |
-| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line | CI c5c7c00 |
-| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 229 | 277 (fast_cold, +300 ps) | extracted line | CI c5c7c00 |
-| flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line | CI c5c7c00 |
-| integrator_peak_accuracy | <= 320 mV | 169 | typ only | extracted line | CI c5c7c00 |
-| ring_counts, counts of allot_ctrl off the RING_OUT edges | 0 rings | 0 | typ only | extracted line and RTL | CI c5c7c00 |
-| code_counts, n_k and n0_k off the sampled THERM | 0 | 0 | typ only | extracted line and RTL | CI c5c7c00 |
-| ring_pull, change of tau_k with the clocks running | <= 0.5 % | 0.017 | 0.034 (slow_cold) | extracted line | CI c5c7c00 |
-| opamp_saturation, least V_DS - V_DSsat | >= 50 mV | 97.8 | 65.1 (slow_hot) | schematic | CI c5c7c00 |
-| comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV |  | 6.07 (slow_cold) | schematic | CI c5c7c00 |
-| extra_edges, delayed CLKA | 0 | 0 | 0 | extracted line | CI c5c7c00 |
-| summing_cm, summing nodes against VCM | <= 30 mV | 11.9 | 21.8 (slow_cold, +300 ps) | extracted line | CI c5c7c00 |
-| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | extracted line | CI c5c7c00 |
-| pfd_recovery | <= 1 cycle | 0 | 0 | schematic | CI c5c7c00 |
-| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.2 (slow_cold) | schematic | CI c5c7c00 |
-| pfd_early_clkb | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | schematic | CI c5c7c00 |
-| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | schematic | CI c5c7c00 |
-| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | schematic | CI c5c7c00 |
-| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic | CI c5c7c00 |
-| delay_line DRC and LVS | 0 errors, match | 0, match |  | layout | CI c5c7c00 |
+| sign_minus300, mean code offset at -300 ps | <= -0.5 code | -2.06 | -1.44 (slow_cold) | extracted line, comparator and pump | CI 1f94e20 |
+| sign_zero, mean code offset at 0 ps | abs <= 0.5 code | 0.010 | 0.021 (slow_cold) | extracted line, comparator and pump | CI 1f94e20 |
+| sign_plus300, mean code offset at +300 ps | >= 0.5 code | 2.04 | 1.46 (slow_cold) | extracted line, comparator and pump | CI 1f94e20 |
+| error_200ps, calibrated error at +200 ps with the zero step | <= 20 ps | 3.29 | typ only | extracted line, comparator and pump | CI 1f94e20 |
+| power, every supply and reference | <= 1.5 mW | 0.947 | typ only | extracted line, comparator and pump | CI 1f94e20 |
+| tau_ring_match | <= 3 % | 0.43 | 0.47 (fast_cold) | extracted line | CI 1f94e20 |
+| tau_min | >= 95 ps | 144.2 | 108.1 (fast_cold) | extracted line | CI 1f94e20 |
+| ring_max_freq | <= 1000 MHz | 451 | 686 (fast_cold) | extracted line | CI 1f94e20 |
+| opamp_pm_slow | >= 55 deg |  | 62.0 (slow_cold) | extracted comparator and pump | CI 1f94e20 |
+| opamp_stable | >= 45 deg | 59.4 | 55.3 (fast_cold) | extracted comparator and pump | CI 1f94e20 |
+| cmfb_stable | >= 45 deg | 57.4 | 51.0 (fast_cold) | extracted comparator and pump | CI 1f94e20 |
+| comparator_offset, sigma of 30 samples | <= 10 mV | 8.00 | typ only | extracted comparator | CI 1f94e20 |
+| inl_calibrated, INL after calibration, worst of 8 samples | <= 0.1 tau | 0.0152 | typ only | model of the extracted line, comparator and pump | CI 1f94e20 |
+| inl_calibrated_stretch | <= 0.05 tau | 0.0152 | typ only | model of the extracted line, comparator and pump | CI 1f94e20 |
+| model_agreement, mean code at +200 ps | <= 0.07 code | 0.010 | typ only | model and extracted line, comparator and pump | CI 1f94e20 |
+| logic_bench, failed checks | 0 | 0 | RTL | RTL and model | CI 1f94e20 |
+| logic_reset, unknown outputs after reset | 0 | 0 | RTL | RTL, Icarus | CI 1f94e20 |
+| flow_setup, worst setup slack, 5% derate | >= 0 ns |  | 0.17 (slow Liberty) | routed block | CI 1f94e20 |
+| flow_hold, worst hold slack, 5% derate | >= 0 ns |  | 0.065 (fast Liberty) | routed block | CI 1f94e20 |
+| flow_drc, flow_antenna | 0, 0 | 0, 0 |  | routed block | CI 1f94e20 |
+| flow_min_pulse, flow_slew, flow_cap, violators at slow and fast | 0, 0, 0 | 0, 0, 0 |  | routed block | CI 1f94e20 |
+| calibrated_error, calibrated against true skew over +-0.9 of full scale, worst of 8 samples | <= 0.1 tau | 0.047 | typ only | model of the extracted line, comparator and pump | CI 1f94e20 |
+| flash_errors, loop at -300, 0 and +300 ps | 0 cycles | 0 | 0 | extracted line, comparator and pump | CI 1f94e20 |
+| integrator_peak, OUTP - OUTN at the strobe | <= 320 mV | 225 | 270 (fast_cold, +300 ps) | extracted line, comparator and pump | CI 1f94e20 |
+| flash_errors_accuracy | 0 cycles | 0 | typ only | extracted line, comparator and pump | CI 1f94e20 |
+| integrator_peak_accuracy | <= 320 mV | 167 | typ only | extracted line, comparator and pump | CI 1f94e20 |
+| ring_counts, counts of allot_ctrl off the RING_OUT edges | 0 rings | 0 | typ only | RTL with the extracted line, comparator and pump | CI 1f94e20 |
+| code_counts, n_k and n0_k off the sampled THERM | 0 | 0 | typ only | RTL with the extracted line, comparator and pump | CI 1f94e20 |
+| ring_pull, change of tau_k with the clocks running | <= 0.5 % | 0.011 | 0.018 (slow_cold) | extracted line, comparator and pump | CI 1f94e20 |
+| opamp_saturation, least V_DS - V_DSsat | >= 50 mV | 97.8 | 65.1 (slow_hot) | extracted comparator and pump | CI 1f94e20 |
+| comparator_offset_slow, 30 samples at slow_cold | sigma <= 10 mV |  | 7.41 (slow_cold) | extracted comparator | CI 1f94e20 |
+| comparator_systematic, offset without mismatch | -1 to 1 mV | -0.12 | -0.31 (fast_cold) | extracted comparator | CI 1f94e20 |
+| pulse_charge_match, UP against DN charge of one 130 to 400 ps pulse | <= 2 % | 0.14 | 0.25 (slow_hot) | extracted pump | CI 1f94e20 |
+| extra_edges, delayed CLKA | 0 | 0 | 0 | extracted line, comparator and pump | CI 1f94e20 |
+| summing_cm, summing nodes against VCM | <= 30 mV | 15.6 | 26.9 (slow_cold, -300 ps) | extracted line, comparator and pump | CI 1f94e20 |
+| saturate_minus900, CLKB 0.9 ns early | <= -3.0 code | -3.5 | typ only | extracted line, comparator and pump | CI 1f94e20 |
+| pfd_recovery | <= 1 cycle | 0 | 0 | schematic | CI 1f94e20 |
+| pfd_reset_window | 130 to 300 ps | 200.6 | 152.4 (fast_cold), 276.3 (slow_cold) | schematic | CI 1f94e20 |
+| pfd_early_clkb | <= 0.5 ns | 0.21 | 0.29 (slow_cold) | schematic | CI 1f94e20 |
+| pfd_gain | 0.95 to 1.05 | 0.995 | 1.012 (slow_hot) | schematic | CI 1f94e20 |
+| pfd_output_skew | <= 10 ps | 0.6 | 4.0 (slow_cold) | schematic | CI 1f94e20 |
+| noise_mean, 96-cycle mean, estimate from .noise | <= 2 ps | 0.43 | 0.66 (slow_hot) | schematic line cell, extracted comparator and pump | CI 1f94e20 |
+| delay_line, comparator and charge_pump DRC and LVS | 0 errors, match | 0, match |  | layout | CI 1f94e20 |
 
-The accuracy bench of CI c5c7c00 (extracted line) runs the eight rings, the
-zero step and the conversion at +200 ps as separate transients, each from
-the release of CAL, with the controls as the sequencer sets them. It reads
-206.3 ps with the zero step and 208.8 ps without it, its zero step reading
-+2.5 ps, and its ring-measured cell delays are 145.3 to 147.1 ps. The model
-reads a mean code of 4.896 against 4.917 on transistors. In the sequence
-bench (extracted line and RTL) allot_ctrl drives CAL, ZERO, CAL_SEL and
-RING_EN through d_cosim in two-ring mode, with a gate of 2 cycles, 4
-ignored cycles and windows of 4. Every ring count equals the RING_OUT edges
-between the gate edges resampled in the ring domain (M_0 = 8, M_7 = 4), and
-every n_k and n0_k equals the count of the sampled THERM in its window.
+The accuracy bench of CI 1f94e20 (extracted line, comparator and pump)
+runs the eight rings, the zero step and the conversion at +200 ps as
+separate transients, each from the release of CAL, with the controls as
+the sequencer sets them. It reads 203.3 ps with the zero step and 207.3 ps
+without it, its zero step reading +4.0 ps, and its ring-measured cell
+delays are 145.3 to 147.1 ps. The model reads a mean code of 4.896 against
+4.906 on transistors. In the sequence bench (extracted line, comparator and
+pump, and RTL) allot_ctrl drives CAL, ZERO, CAL_SEL and RING_EN through
+d_cosim in two-ring mode, with a gate of 2 cycles, 4 ignored cycles and
+windows of 4. Every ring count equals the RING_OUT edges between the gate
+edges resampled in the ring domain (M_0 = 8, M_7 = 4), and every n_k and
+n0_k equals the count of the sampled THERM in its window.
 
 The model and the transistors were compared at the 19 skews of the
 transistor sweep, each corner from its own block simulations (verification
@@ -247,8 +253,8 @@ noise in transient. Each line stage is held mid-transition and its node
 noise divided by the slew of a rising edge, the comparators are taken in
 their tracking phase, the integrator with the pump idle, and the pump held
 on through the PFD reset pulse and one tau. Referred to the skew, the
-estimate is 1.7 to 3.7 ps rms per cycle and 0.31 to 0.66 ps rms for the mean
-of 96 cycles over the four corners, 0.3% of tau. Noise at the comparators is
+estimate of CI 1f94e20 is 1.8 to 3.8 ps rms per cycle and 0.32 to 0.66 ps
+rms for the mean of 96 cycles over the four corners, 0.3% of tau. Noise at the comparators is
 differenced by the loop and falls as 1/N, and most of the line's share of
 the 96-cycle figure is low-frequency device noise, which the held-point
 method overstates. The PFD gates, dtc_select and the noise of the clocks,
@@ -266,10 +272,10 @@ release. On its circuits and split accuracy bench, three points at typ and
 two at slow_cold were run again, and every one reads within 0.055 tau
 (verification runs, section 5.1).
 
-The CI run does not meet its CPU budget: the whole of `make test` took 378
-CPU-minutes in CI c5c7c00 against the 180 of a 2-core machine, because the
+The CI run does not meet its CPU budget: the whole of `make test` took 369
+CPU-minutes in CI 1f94e20 against the 180 of a 2-core machine, because the
 thirteen loop runs need the time step that the line delays need (design
-notes, section 8). On 8 cores it took 54 minutes of wall time, within the
+notes, section 8). On 8 cores it took 52 minutes of wall time, within the
 user time divided by 6.
 
 ## 6. Curves
@@ -281,19 +287,20 @@ model at the same skews are shown below (verification runs, sections 5 and
 ![Transfer curve and calibrated error](transfer_curve.png)
 
 The INL before and after calibration of the eight model_inl samples, each
-from the block simulations of its own mismatch sample (CI 6f20258), is
-shown below. Before calibration the worst sample is 0.026 tau off its
-least-squares line, and after calibration 0.013 tau. The ring-to-line match
-of the samples, with the line's real select drivers, is 0.9 to 2.1%. At the
-ends of +-0.9 of full scale the model's integrator peaks at 3.86 to 4.11
-V_LSB, just past the 4 V_LSB that the transistor rows hold inside +-300 ps.
+from the block simulations of its own mismatch sample on the extracted
+line, comparator and pump (CI 1f94e20), is shown below. Before calibration
+the worst sample is 0.021 tau off its least-squares line, and after
+calibration 0.015 tau. The ring-to-line match of the samples, with the
+line's real select drivers, is 1.2 to 2.8%. At the ends of +-0.9 of full
+scale the model's integrator peaks at 3.84 to 3.97 V_LSB, within the 4 V_LSB
+that the transistor rows hold inside +-300 ps.
 
 ![INL before and after calibration](inl_samples.png)
 
 The integrating loop gain and the common-mode loop gain at the slow corners
-come from integrator_ac (CI c5c7c00 at slow_cold and slow_hot). The phase
-margin is read at the last 0 dB crossing, 61.6 degrees at slow_cold and
-62.8 degrees at slow_hot.
+come from integrator_ac with the extracted comparator and pump (CI 1f94e20
+at slow_cold and slow_hot). The phase margin is read at the last 0 dB
+crossing, 62.0 degrees at slow_cold and 63.5 degrees at slow_hot.
 
 ![Loop gain at the slow corners](loop_gain_slow.png)
 
@@ -301,3 +308,10 @@ The drawn delay line, seven stages between two dummy stages with the MIM
 loads over them, is shown below (`make plot` from build/gds/delay_line.gds).
 
 ![Delay line layout](delay_line_layout.png)
+
+The drawn comparator and charge pump are shown below (`make plot` from
+build/gds/comparator.gds and build/gds/charge_pump.gds).
+
+![Comparator layout](comparator_layout.png)
+
+![Charge pump layout](charge_pump_layout.png)
