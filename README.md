@@ -54,20 +54,20 @@ N = 96 conversion cycles and n0_k over N_0 = 96 zero-step cycles, each after
 ## 2. Results
 
 The figures below come from the clean-clone run of `.ci/run` at commit
-1f94e20 (`make test`, which runs `signoff run` on the four configurations
-of `signoff/`), read from its report and run folders; the commits after it
-change only the documents and their plots. Every configuration ended
-`SIGNOFF PASS`. The delay line, the comparator and the charge pump are
-drawn, and each bench that holds one of them simulates it extracted for
-capacitance from its layout. Every other block (op-amp, PFD, select logic,
-buffers, ladder and bias) is simulated as its schematic, and the Netlist
-column names what each row ran on. The run covers the four corners of the
-locked limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C),
-slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -20 C). Margin is
-the distance of the worst corner to the limit, as a share of the limit. In
-the Netlist column, "drawn three" stands for the extracted line, comparator
-and pump. signoff's own table prints "met on the schematic" for every row
-whose bench holds a block that has no layout, such as the op-amp.
+1f94e20 (`make test`, which runs `signoff run` on the four configurations of
+`signoff/`), read from its report and run folders; the commits after it
+change only the documents, their plots and the wording of the pending list.
+Every configuration ended `SIGNOFF PASS`. The delay line, the comparator and
+the charge pump are drawn, and each bench that holds one of them simulates
+it extracted for capacitance from its layout. Every other block (op-amp,
+PFD, select logic, buffers, ladder and bias) is simulated as its schematic,
+and the Netlist column names what each row ran on. The run covers the four
+corners of the locked limits: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V,
+-20 C), slow_hot (ss, 1.08 V, 105 C) and fast_cold (ff, 1.32 V, -20 C).
+Margin is the distance of the worst corner to the limit, as a share of the
+limit. In the Netlist column, "drawn three" stands for the extracted line,
+comparator and pump. signoff's own table prints "met on the schematic" for
+every row whose bench holds a block that has no layout, such as the op-amp.
 
 The specification's rows come first.
 
@@ -165,18 +165,19 @@ On a fresh machine of the project's image, two commands do the whole job:
     make test     # the unit tests and every sign-off configuration
 
 Each target that simulates first installs the Python packages of
-`requirements.txt` (numpy, pytest, matplotlib) and draws the delay line,
-the comparator and the charge pump, so nothing has to be built by hand. ngspice (with its Icarus co-simulation
-library), Icarus Verilog, Yosys, OpenROAD with its flow scripts under
-`FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `PDK_ROOT` and
-`signoff` come with the machine image, and `.ci/run` installs make, patch
-and rsync where they are missing.
+`requirements.txt` (numpy, pytest, matplotlib) and draws the delay line, the
+comparator and the charge pump, so nothing has to be built by hand. ngspice
+(with its Icarus co-simulation library), Icarus Verilog, Yosys, OpenROAD
+with its flow scripts under `FLOW_HOME`, KLayout, Magic, Netgen, the IHP
+SG13G2 PDK under `PDK_ROOT` and `signoff` come with the machine image, and
+`.ci/run` installs make, patch and rsync where they are missing.
 
 The sign-off command `signoff` is a required tool. It runs every bench of
 the four configurations of `signoff/` (allot, delay_line, comparator and
-charge_pump) at the corners of the locked limits and judges each figure. Only a last line of `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending`, where each open row is listed with its reason.
+charge_pump) at the corners of the locked limits and judges each figure.
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every failing item stands in `signoff/pending`, where each open row is
+listed with its reason.
 
 The targets of the Makefile are listed below.
 

@@ -39,14 +39,13 @@ N cycles, with cell k inserted in n_k of them, the calibrated skew is
 
     skew = sum_k (n_k / N - n0_k / N_0) tau_k
 
-The analog core (allot_core) is hand-written SPICE on the kit's
-low-voltage devices, MIM capacitors and rppd resistors. The delay line, the
-comparator and the charge pump are drawn with the kit's PCells, and every
-bench that holds one of them simulates its extracted netlist. The control
-logic (allot_ctrl) is synthesisable SystemVerilog,
-placed and routed with the kit's stock OpenROAD flow, and the real-number
-model (allot_model) repeats the loop equation cycle by cycle for the
-records too long for transistors.
+The analog core (allot_core) is hand-written SPICE on the kit's low-voltage
+devices, MIM capacitors and rppd resistors. The delay line, the comparator
+and the charge pump are drawn with the kit's PCells, and every bench that
+holds one of them simulates its extracted netlist. The control logic
+(allot_ctrl) is synthesisable SystemVerilog, placed and routed with the
+kit's stock OpenROAD flow, and the real-number model (allot_model) repeats
+the loop equation cycle by cycle for the records too long for transistors.
 
 ## 2. Ports
 
@@ -96,17 +95,17 @@ scale saturate the code at 0 or 7.
 
 Calibration starts two CLKA cycles after reset and again whenever bit 0 of
 CTRL is written. The cell delays follow supply and temperature, so
-calibration must be restarted (CTRL bit 0) whenever either has changed
-since the last calibration. CAL rises, and for k = 0 to 7 the sequencer selects cell k
-alone (none for k = 0), enables the ring one cycle later, lets it start for
-one cycle, opens the gate for GATE cycles, keeps the ring running for eight
-more cycles while the gate closes in the ring domain, and stops it. M_k is
-stored one cycle later, so each ring takes GATE + 11 cycles. CAL then falls
-and ZERO rises on the same falling edge of CLKA. After SETTLE ignored cycles
-the zero step counts n0_k over N_0 cycles, ZERO falls, and after SETTLE more
-ignored cycles conversion windows of N cycles follow back to back, each
-latching n_k. With the reset gate of 1024 cycles calibration takes about
-85 us.
+calibration must be restarted (CTRL bit 0) whenever either has changed since
+the last calibration. CAL rises, and for k = 0 to 7 the sequencer selects
+cell k alone (none for k = 0), enables the ring one cycle later, lets it
+start for one cycle, opens the gate for GATE cycles, keeps the ring running
+for eight more cycles while the gate closes in the ring domain, and stops
+it. M_k is stored one cycle later, so each ring takes GATE + 11 cycles. CAL
+then falls and ZERO rises on the same falling edge of CLKA. After SETTLE
+ignored cycles the zero step counts n0_k over N_0 cycles, ZERO falls, and
+after SETTLE more ignored cycles conversion windows of N cycles follow back
+to back, each latching n_k. With the reset gate of 1024 cycles calibration
+takes about 85 us.
 
 While CAL is high both line inputs are held low, so no clock edge reaches
 the ring or the loads on its path, and the PFD is held clear. The rings run
@@ -126,8 +125,8 @@ only flops at the ring rate. The gate crosses into the ring domain through a
 two-flop synchroniser, and the 13-bit counter runs at a quarter of the ring
 rate, so M_k is a multiple of 4 ring periods, held in 15 bits. M_k and M_0
 each lie within 4 periods of the true count, which with the reset gate keeps
-tau_k within about 2.2 ps at typical. A ring at 1 GHz with the longest gate of 2047 cycles
-reads 20,468 without overflow.
+tau_k within about 2.2 ps at typical. A ring at 1 GHz with the longest gate
+of 2047 cycles reads 20,468 without overflow.
 
 The registers are listed below. Registers are 16 bits, and addresses and
 bits not listed read 0 and ignore writes. GATE, WINDOW, ZERO_WINDOW and
@@ -155,15 +154,16 @@ The host reads M_k, n_k and n0_k and computes tau_k and the calibrated skew
 ## 5. Results
 
 Every row of the specification and every project row is listed below with
-its figure at typ and at the worst corner where it runs. The delay line,
-the comparator and the charge pump are drawn, and each bench that holds one
-of them simulates it extracted for capacitance from its layout; every other
+its figure at typ and at the worst corner where it runs. The delay line, the
+comparator and the charge pump are drawn, and each bench that holds one of
+them simulates it extracted for capacitance from its layout; every other
 block is simulated as its schematic, and the Netlist column names what each
-row ran on. Model rows run allot_model on parameters from block
-simulations of the same corner and mismatch sample, on the same netlists.
-CI 1f94e20 is the clean-clone `.ci/run` of commit 1f94e20 (`make test`),
-read from its report and run folders; the commits after it change only the
-documents and their plots. All four configurations ended `SIGNOFF PASS`.
+row ran on. Model rows run allot_model on parameters from block simulations
+of the same corner and mismatch sample, on the same netlists. CI 1f94e20 is
+the clean-clone `.ci/run` of commit 1f94e20 (`make test`), read from its
+report and run folders; the commits after it change only the documents,
+their plots and the wording of the pending list. All four configurations
+ended `SIGNOFF PASS`.
 
 | Row | Limit | typ | Worst corner | Netlist | Run |
 |---|---|---|---|---|---|
@@ -248,17 +248,17 @@ again (verification runs, section 5.1) agree within 0.052 code, at
 slow_cold +300 ps.
 
 The noise of ALLOT is an estimate from `.noise` at held operating points,
-because ngspice has no periodic noise analysis and its devices make no
-noise in transient. Each line stage is held mid-transition and its node
-noise divided by the slew of a rising edge, the comparators are taken in
-their tracking phase, the integrator with the pump idle, and the pump held
-on through the PFD reset pulse and one tau. Referred to the skew, the
-estimate of CI 1f94e20 is 1.8 to 3.8 ps rms per cycle and 0.32 to 0.66 ps
-rms for the mean of 96 cycles over the four corners, 0.3% of tau. Noise at the comparators is
-differenced by the loop and falls as 1/N, and most of the line's share of
-the 96-cycle figure is low-frequency device noise, which the held-point
-method overstates. The PFD gates, dtc_select and the noise of the clocks,
-supply and references are not included.
+because ngspice has no periodic noise analysis and its devices make no noise
+in transient. Each line stage is held mid-transition and its node noise
+divided by the slew of a rising edge, the comparators are taken in their
+tracking phase, the integrator with the pump idle, and the pump held on
+through the PFD reset pulse and one tau. Referred to the skew, the estimate
+of CI 1f94e20 is 1.8 to 3.8 ps rms per cycle and 0.32 to 0.66 ps rms for the
+mean of 96 cycles over the four corners, 0.3% of tau. Noise at the
+comparators is differenced by the loop and falls as 1/N, and most of the
+line's share of the 96-cycle figure is low-frequency device noise, which the
+held-point method overstates. The PFD gates, dtc_select and the noise of the
+clocks, supply and references are not included.
 
 The calibrated accuracy over the range was simulated on transistors at 19
 points outside CI (the verification runs, section 5). Every point reads
